@@ -16,14 +16,14 @@ xbias vdd vss ibias pbias vga_bias
 xota vdd vss sum_p sum_n drivep driven cmfb pbias vga_ota
 xcmfb vdd vss outp outn vcm cmfb pbias vga_cmfb
 
-xarray_p inp sum_p outn xp1a xp1b xp2 xp4 vga_array
+xarray_p inp sum_p outn xp1a xp1b xp2 xp4 vss vga_array
 xswitch_p1a vdd vss vdd xp1a sum_p vcm vga_switch units=1
 xswitch_p1b vdd vss en1 xp1b sum_p vcm vga_switch units=1
 xswitch_p2 vdd vss en2 xp2 sum_p vcm vga_switch units=2
 xswitch_p4 vdd vss en4 xp4 sum_p vcm vga_switch units=4
 xfeedback_p vss sum_p outn fast vga_feedback
 
-xarray_n inn sum_n outp xn1a xn1b xn2 xn4 vga_array
+xarray_n inn sum_n outp xn1a xn1b xn2 xn4 vss vga_array
 xswitch_n1a vdd vss vdd xn1a sum_n vcm vga_switch units=1
 xswitch_n1b vdd vss en1 xn1b sum_n vcm vga_switch units=1
 xswitch_n2 vdd vss en2 xn2 sum_n vcm vga_switch units=2

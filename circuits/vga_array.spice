@@ -1,4 +1,4 @@
-.subckt vga_array in sum out x1a x1b x2 x4
+.subckt vga_array in sum out x1a x1b x2 x4 vss
 * 18.2 um square: 0.50 pF at 1.5 fF/um2 plus edge
 xc1a x1a in cap_cmim w=18.2u l=18.2u
 xc1b x1b in cap_cmim w=18.2u l=18.2u

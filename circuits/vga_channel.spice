@@ -5,7 +5,7 @@ xota vdd vss sum_p sum_n outp outn cmfb pbias vga_ota
 xcmfb vdd vss outp outn vcm cmfb pbias vga_cmfb
 
 * p side: inp couples to sum_p, feedback returns from outn
-xarray_p inp sum_p outn xp1a xp1b xp2 xp4 vga_array
+xarray_p inp sum_p outn xp1a xp1b xp2 xp4 vss vga_array
 xswitch_p1a vdd vss vdd xp1a sum_p vcm vga_switch units=1
 xswitch_p1b vdd vss en1 xp1b sum_p vcm vga_switch units=1
 xswitch_p2 vdd vss en2 xp2 sum_p vcm vga_switch units=2
@@ -13,7 +13,7 @@ xswitch_p4 vdd vss en4 xp4 sum_p vcm vga_switch units=4
 xfeedback_p vss sum_p outn fast vga_feedback
 
 * n side: inn couples to sum_n, feedback returns from outp
-xarray_n inn sum_n outp xn1a xn1b xn2 xn4 vga_array
+xarray_n inn sum_n outp xn1a xn1b xn2 xn4 vss vga_array
 xswitch_n1a vdd vss vdd xn1a sum_n vcm vga_switch units=1
 xswitch_n1b vdd vss en1 xn1b sum_n vcm vga_switch units=1
 xswitch_n2 vdd vss en2 xn2 sum_n vcm vga_switch units=2

@@ -10,8 +10,8 @@ xbypass_n sense outn cap_cmim w=12u l=12u
 * degenerated pmos pair
 * Each side has its own tail and the sources are joined by one resistor, which carries no current
 * at balance, so the degeneration costs no headroom. It cuts the loop's transconductance by about 3.
-xtail_s source_s pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=10
-xtail_r source_r pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=10
+xtail_s source_s pbias vdd vdd sg13_lv_pmos w=160u l=0.5u ng=20
+xtail_r source_r pbias vdd vdd sg13_lv_pmos w=160u l=0.5u ng=20
 xdegen source_s source_r vss rppd w=0.5u l=20u
 * w/l 200 at 50 ua: the input pair's headroom with gates at 0.4 v
 xpair_s cmfb sense source_s source_s sg13_lv_pmos w=100u l=0.5u ng=10

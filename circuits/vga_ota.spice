@@ -1,8 +1,8 @@
 .subckt vga_ota vdd vss inp inn outp outn cmfb pbias
 
 * tail and input pair
-* tail: 80 mirror units of 5 ua, 0.18 v vsd left at slow_cold
-xtail tail pbias vdd vdd sg13_lv_pmos w=640u l=1u ng=80
+* tail: 80 mirror units of 5 ua, vdsat 0.098 v against 0.18 v vsd at slow_cold
+xtail tail pbias vdd vdd sg13_lv_pmos w=1280u l=0.5u ng=160
 * w/l 800 holds |vgs| to 0.49 v at slow_cold; gm/id 22 there, 14.5 at slow_hot
 xinput_p mid_p inp tail tail sg13_lv_pmos w=400u l=0.5u ng=40
 xinput_n mid_n inn tail tail sg13_lv_pmos w=400u l=0.5u ng=40
@@ -26,15 +26,15 @@ xcross_n mid_n mid_p vss vss sg13_lv_nmos w=1u l=0.15u
 * Off while the pair conducts. When the summing nodes rise past pbias and the pair runs out of
 * headroom, these take the tail current into both first-stage outputs, so the output stage and
 * the common-mode loop keep working and the outputs cannot latch at vdd.
-xcatch_p mid_p pbias tail vdd sg13_lv_pmos w=160u l=1u ng=20
-xcatch_n mid_n pbias tail vdd sg13_lv_pmos w=160u l=1u ng=20
+xcatch_p mid_p pbias tail vdd sg13_lv_pmos w=320u l=0.5u ng=40
+xcatch_n mid_n pbias tail vdd sg13_lv_pmos w=320u l=0.5u ng=40
 
 * second stage
 * gm 2.6 ms at 200 ua at slow_hot; l 0.15u keeps vgs, and so the loads' vds, at 0.3 v or more
 xdrive_p outp mid_p vss vss sg13_lv_nmos w=30u l=0.15u ng=6
 xdrive_n outn mid_n vss vss sg13_lv_nmos w=30u l=0.15u ng=6
-xsource_p outp pbias vdd vdd sg13_lv_pmos w=320u l=1u ng=40
-xsource_n outn pbias vdd vdd sg13_lv_pmos w=320u l=1u ng=40
+xsource_p outp pbias vdd vdd sg13_lv_pmos w=640u l=0.5u ng=80
+xsource_n outn pbias vdd vdd sg13_lv_pmos w=640u l=0.5u ng=80
 
 * miller compensation
 * 590 ohm, about 1/gm2; 1.5 pf gives 210 mhz unity gain at slow_hot with the channel loads
