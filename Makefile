@@ -3,16 +3,26 @@ BENCHES := ac noise hd3 offset settle supply function stability startup recovery
 JOBS ?= $(shell nproc)
 TYPICAL := build/typical
 
+DRAWN := vga_ota vga_cmfb vga_array
+GDS := $(DRAWN:%=build/gds/%.gds)
+PYTHON_EXE ?= python3
+
 RTL_VVP := build/rtl/vga_control.vvp
 TB_VVP := build/rtl/vga_control_tb.vvp
 
-.PHONY: all rtl test test-own test-rtl signoff clean
+.PHONY: all rtl layout test test-own test-rtl signoff clean
 
-all: rtl
+all: rtl layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL)
 	@cat $(TYPICAL)/spec/table.md
 
 rtl: $(RTL_VVP)
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
 
 # d_cosim loads this file, so it must hold vga_control alone as its top module
 $(RTL_VVP): rtl/vga_control.sv
@@ -25,14 +35,14 @@ $(TB_VVP): rtl/vga_control.sv tb/vga_control_tb.sv
 
 test: test-own test-rtl signoff
 
-test-own:
+test-own: layout
 	python3 -m pytest -q -p no:cacheprovider tests
 
 test-rtl: $(TB_VVP)
 	vvp -n $<
 
 # the pending list is printed whatever the verdict
-signoff: rtl
+signoff: rtl layout
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
