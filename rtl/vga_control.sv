@@ -24,12 +24,22 @@ module vga_control (
 
     assign reset_n = reset_sync[1];
 
+    // code register
+    // Decode and change detection both read this one register, so a code that
+    // moves near a clock edge reaches the enables and the counter together.
+    logic [1:0] code;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) code <= 2'd0;
+        else          code <= gain_code;
+    end
+
     // code decode and change detection
     logic [2:0] wanted;
     logic       change;
 
     always_comb begin
-        case (gain_code)
+        case (code)
             2'd0:    wanted = 3'b000;
             2'd1:    wanted = 3'b001;
             2'd2:    wanted = 3'b011;

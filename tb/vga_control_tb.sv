@@ -4,6 +4,7 @@ module vga_control_tb;
 
     localparam real PERIOD = 25.0;
     localparam int  SYNC_EDGES = 2;
+    localparam int  CODE_EDGES = 2;
     localparam int  POWER_UP_CYCLES = 255;
     localparam int  TIMEOUT = 1000;
 
@@ -60,6 +61,11 @@ module vga_control_tb;
         #1;
     endtask
 
+    // gain_code is registered once, so the enables follow on the second edge
+    task automatic code_edges();
+        repeat (CODE_EDGES) next_edge();
+    endtask
+
     // edges after the current one during which fast stays high
     task automatic hold_length(output int cycles);
         cycles = 0;
@@ -73,8 +79,30 @@ module vga_control_tb;
     task automatic change_and_hold(input logic [1:0] code, input logic [7:0] cycles, input string what);
         int measured;
         apply(code, cycles);
-        next_edge();
-        check({en4, en2, en1} === decode(code), {what, ": enables on the first edge"});
+        code_edges();
+        check({en4, en2, en1} === decode(code), {what, ": enables on the second edge"});
+        hold_length(measured);
+        check(measured == cycles, $sformatf("%s: hold of %0d cycles, expected %0d", what, measured, cycles));
+    endtask
+
+    // A code that moves just before or just after an edge must still bring its hold
+    // with the enables, whichever edge the register takes it on.
+    task automatic change_near_edge(input logic [1:0] code, input logic [7:0] cycles, input bit early,
+                                    input string what);
+        int waited;
+        int measured;
+        @(posedge clk);
+        if (early) #(PERIOD - 0.1);
+        else        #0.1;
+        gain_code     = code;
+        settle_cycles = cycles;
+        waited = 0;
+        do begin
+            next_edge();
+            waited++;
+        end while ({en4, en2, en1} !== decode(code) && waited < TIMEOUT);
+        check(waited <= CODE_EDGES, $sformatf("%s: enables after %0d edges", what, waited));
+        check(fast === 1'b1, {what, ": hold asserted with the new enables"});
         hold_length(measured);
         check(measured == cycles, $sformatf("%s: hold of %0d cycles, expected %0d", what, measured, cycles));
     endtask
@@ -108,9 +136,9 @@ module vga_control_tb;
         fork
             release_and_count(edges);
             begin
-                repeat (SYNC_EDGES + 1) @(posedge clk);
+                repeat (SYNC_EDGES + CODE_EDGES) @(posedge clk);
                 #1;
-                check({en4, en2, en1} === 3'b111, "code 3 applied on the first edge after the synchroniser");
+                check({en4, en2, en1} === 3'b111, "code 3 applied on the second edge after the synchroniser");
                 check(fast === 1'b1, "code change with settle_cycles 0 keeps the power-up hold");
             end
         join
@@ -122,9 +150,9 @@ module vga_control_tb;
             for (int step = 0; step < 4; step++) begin
                 if (step != code) begin
                     apply(2'(step), 8'd0);
-                    next_edge();
+                    code_edges();
                     apply(2'(code), 8'd0);
-                    next_edge();
+                    code_edges();
                     check({en4, en2, en1} === decode(2'(code)), $sformatf("decode of code %0d from %0d", code, step));
                     check(fast === 1'b0, $sformatf("no hold from %0d to %0d with settle_cycles 0", step, code));
                 end
@@ -133,7 +161,7 @@ module vga_control_tb;
 
         // no hold without a change
         apply(2'd2, 8'd0);
-        next_edge();
+        code_edges();
         apply(2'd2, 8'd40);
         repeat (3) next_edge();
         check(fast === 1'b0 && {en4, en2, en1} === 3'b011, "a steady code starts no hold");
@@ -147,32 +175,38 @@ module vga_control_tb;
 
         // reload during a hold
         apply(2'd0, 8'd40);
-        next_edge();
-        repeat (10) next_edge();
+        code_edges();
+        repeat (9) next_edge();
         apply(2'd3, 8'd40);
-        next_edge();
+        code_edges();
         check({en4, en2, en1} === 3'b111, "reload: enables follow the second code");
         hold_length(measured);
         check(measured == 40, $sformatf("reload: hold of %0d cycles after the second change, expected 40", measured));
 
         // a shorter count never cuts a hold short
         apply(2'd1, 8'd30);
-        next_edge();
-        repeat (9) next_edge();
+        code_edges();
+        repeat (8) next_edge();
         apply(2'd2, 8'd5);
-        next_edge();
+        code_edges();
         check(fast === 1'b1, "larger-of: hold continues after a change with a smaller count");
         hold_length(measured);
         check(measured == 20, $sformatf("larger-of: %0d cycles remained, expected 20", measured));
 
         // a longer count extends it
         apply(2'd0, 8'd10);
-        next_edge();
-        repeat (4) next_edge();
+        code_edges();
+        repeat (3) next_edge();
         apply(2'd3, 8'd50);
-        next_edge();
+        code_edges();
         hold_length(measured);
         check(measured == 50, $sformatf("larger-of: hold of %0d cycles after the longer count, expected 50", measured));
+
+        // changes close to the clock edge
+        change_near_edge(2'd0, 8'd40, 1'b1, "code 0 just before an edge");
+        change_near_edge(2'd3, 8'd40, 1'b0, "code 3 just after an edge");
+        change_near_edge(2'd1, 8'd1, 1'b1, "code 1 just before an edge, one cycle");
+        change_near_edge(2'd2, 8'd1, 1'b0, "code 2 just after an edge, one cycle");
 
         // asynchronous reset between edges
         apply(2'd2, 8'd0);
