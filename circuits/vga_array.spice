@@ -10,4 +10,5 @@ xc4c x4 in cap_cmim w=18.2u l=18.2u
 xc4d x4 in cap_cmim w=18.2u l=18.2u
 * cf: top plate on the summing node, which must see the least parasitic
 xcf sum out cap_cmim w=18.2u l=18.2u
+* vss carries only the drawn dummy ring, whose shorted units lvs drops
 .ends
