@@ -163,15 +163,38 @@ def worst_gain_error_db(gains, nominal_db):
     return max(gain_errors_db(gains, nominal_db))
 
 
+TREND_ORDER = 2
+TREND_HARMONICS = 10
+
+
+def remove_trend(grid, values, frequency):
+    """The values less an offset, slope and curvature, fitted together with the tone's harmonics.
+
+    A slope alone, fitted without the tone, would take part of the tone with
+    it, because a sine over whole cycles is not orthogonal to a ramp.
+    """
+    middle = (grid - grid.mean()) / (grid[-1] - grid[0])
+    trend = np.column_stack([middle**order for order in range(TREND_ORDER + 1)])
+    phase = 2 * math.pi * frequency * grid
+    tones = [function(harmonic * phase) for harmonic in range(1, TREND_HARMONICS + 1) for function in (np.cos, np.sin)]
+    basis = np.column_stack([trend] + tones)
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return values - trend @ coefficients[: TREND_ORDER + 1]
+
+
 def _spectrum(time, signal, frequency, cycles, skip):
-    """DFT of the last whole cycles after skip (or the last given number of cycles), and that number."""
+    """DFT of the last whole cycles after skip (or the last given number of cycles), and that number.
+
+    The trend is removed first: a run that starts from the operating point
+    carries the high-pass corner's slow settling, which leaks into every bin.
+    """
     time, signal = _check_trace(time, signal)
     available = math.floor((time[-1] - max(time[0], skip)) * frequency * (1 + 1e-9))
     cycles = available if cycles is None else cycles
     if cycles < 1 or cycles > available:
         raise ValueError(f"{available} whole cycles in the data, {cycles} wanted")
-    _, values, cycles = _uniform(time, signal, time[-1] - cycles / frequency, time[-1], frequency)
-    spectrum = np.fft.rfft(values - values.mean()) * 2 / len(values)
+    grid, values, cycles = _uniform(time, signal, time[-1] - cycles / frequency, time[-1], frequency)
+    spectrum = np.fft.rfft(remove_trend(grid, values, frequency)) * 2 / len(values)
     if abs(spectrum[cycles]) == 0:
         raise ValueError("no fundamental")
     return spectrum, cycles

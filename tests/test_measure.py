@@ -172,6 +172,22 @@ def test_third_harmonic_over_whole_cycles_of_a_ragged_run():
     assert measure.harmonic_dbc(time, signal, F, 3) == pytest.approx(-60, abs=0.1)
 
 
+def test_third_harmonic_under_a_slow_trend():
+    time = uneven_time(12e-6, steps=40000)
+    phase = 2 * math.pi * F * time
+    tone = 0.4 * np.sin(phase) + 0.4 * 10 ** (-74 / 20) * np.sin(3 * phase + 0.5)
+    # the high-pass settling seen at fast_hot: about 9 mV over the window, bending
+    trend = 0.01 * np.exp(-time / 6e-6)
+    assert measure.harmonic_dbc(time, tone + trend, F, 3, skip=2e-6) == pytest.approx(-74, abs=0.3)
+    assert measure.fundamental_amplitude(time, tone + trend, F, skip=2e-6) == pytest.approx(0.4, rel=1e-3)
+
+    # with the mean removed alone the trend leaks into the third harmonic's bin
+    grid = np.linspace(2e-6, 12e-6, 2560, endpoint=False)
+    plain = np.interp(grid, time, tone + trend)
+    spectrum = np.fft.rfft(plain - plain.mean())
+    assert abs(20 * math.log10(abs(spectrum[30]) / abs(spectrum[10])) + 74) > 1
+
+
 def test_third_harmonic_needs_a_whole_cycle():
     time = uneven_time(0.9e-6)
     with pytest.raises(ValueError):
@@ -355,3 +371,37 @@ def test_hd3_post_fails_on_garbled_data(tmp_path):
     (tmp_path / "hd3.txt").write_text("time out\n0 0\n1e-6 x\n")
     assert run_post("hd3_post.py", tmp_path, "hd3.txt").returncode != 0
     assert run_post("hd3_post.py", tmp_path, "other.txt").returncode != 0
+
+
+def cm_step_run(path, after_db, sign=1):
+    time = uneven_time(35e-6, steps=40000)
+    vin = 0.025 * np.sin(2 * math.pi * F * time)
+    gain = np.where(time < 15e-6, 8.0, 8.0 * 10 ** (after_db / 20)) * sign
+    # the summing nodes' recovery shows as a slow common-mode and differential drift
+    drift = np.where(time < 15e-6, 0.0, 0.02 * np.exp(-(time - 15e-6) / 40e-6))
+    out = gain * vin + drift
+    write_table(path, ["time", "v(source_p)", "v(source_n)", "v(outp)", "v(outn)"],
+                [time, 0.6 + vin / 2, 0.6 - vin / 2, 0.4 + out / 2, 0.4 - out / 2])
+
+
+def test_cm_step_post_reads_the_change_either_way(tmp_path):
+    cm_step_run(tmp_path / "up.txt", -0.4)
+    cm_step_run(tmp_path / "down.txt", 0.1)
+    done = run_post("cm_step_post.py", tmp_path, "up.txt", "down.txt")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["gain_change_db"] == pytest.approx([0.4, 0.1], abs=0.01)
+    assert values["gain_db"] == pytest.approx([18.06, 18.06], abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "short"])
+def test_cm_step_post_fails(tmp_path, case):
+    if case == "garbled":
+        (tmp_path / "up.txt").write_text("time v(source_p)\n0 0.6\n1e-6 nan\n")
+    if case == "short":
+        time = np.linspace(0, 20e-6, 2001)
+        write_table(tmp_path / "up.txt", ["time", "v(source_p)", "v(source_n)", "v(outp)", "v(outn)"],
+                    [time, time, time, time, time])
+    done = run_post("cm_step_post.py", tmp_path, "up.txt")
+    assert done.returncode != 0
+    assert " = " not in done.stdout
