@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 RTL_VVP := build/rtl/vga_control.vvp
 TB_VVP := build/rtl/vga_control_tb.vvp
 
-.PHONY: all rtl layout test test-own test-rtl signoff clean
+.PHONY: all rtl layout test test-own test-rtl signoff crossed clean
 
 all: rtl layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL)
@@ -45,6 +45,13 @@ test-rtl: $(TB_VVP)
 signoff: rtl layout
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# crossings of the corners, outside CI; the channel as a schematic
+CROSSED := slow_hot_high,fast_cold_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs,fast_cold_wcs
+CROSSED_BENCHES := ac noise hd3 supply stability cm_step startup recovery
+
+crossed: rtl
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --schematic --samples 0 -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build

@@ -18,12 +18,16 @@ rsource_n source_n inn 500
 cload_p outp 0 1p
 cload_n outn 0 1p
 
-* clock, reset, and code changes at 7.0125 us and 9.0375 us, midway between clock edges
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+* clock, reset, and code changes at 7.0125 us and 150.0125 us, midway between clock edges
+* The clock stops from 10 us to 148 us, once the hold after the first change is over and
+* the controller's outputs are static. The channel then settles at code 3 with long time
+* steps, and its output at 148 us is the final value of the first change in this sample.
+vclock_first clock_first 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n 400)
+vclock_second clock_source clock_first pulse(0 {vdd} 148u 100p 100p 12.4n 25n 200)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rreset reset_source rst_n 1k
-vgain gain_source 0 pwl(0 0 7.0125u 0 7.0135u {vdd} 9.0375u {vdd} 9.0385u 0)
+vgain gain_source 0 pwl(0 0 7.0125u 0 7.0135u {vdd} 150.0125u {vdd} 150.0135u 0)
 rgain0 gain_source gain0 1k
 rgain1 gain_source gain1 1k
 
@@ -35,22 +39,27 @@ xcontrol vdd 0 clk rst_n gain0 gain1 en1 en2 en4 fast vga_controller settle=40
 
 .control
 save v(outp) v(outn)
-tran 5n 11.1u 0 5n
+tran 5n 152.1u 0 50n
 
 * The run starts from the operating point with every controller output low
-* (d_cosim starts its outputs at zero), which is code 0 in normal mode. The
-* gain code has no effect at DC, so that point is the final value of both
-* changes. A separate op is not possible, because Icarus cannot be restarted
-* within one ngspice run.
+* (d_cosim starts its outputs at zero), which is code 0 in normal mode: the
+* final value of the second change. A separate op is not possible, because
+* Icarus cannot be restarted within one ngspice run.
 let out = v(outp) - v(outn)
-let final = out[0]
+let final_code0 = out[0]
+meas tran final_code3 find out at=148u
+meas tran earlier_code3 find out at=128u
 
 * errors 2 us after each change
 meas tran after_rise find out at=9.0125u
-meas tran after_fall find out at=11.0375u
-let settle_error_mv = 1000 * abs(after_rise - final)
+meas tran after_fall find out at=152.0125u
+let settle_error_mv = 1000 * abs(after_rise - final_code3)
 print settle_error_mv
-let settle_error_mv = 1000 * abs(after_fall - final)
+let settle_error_mv = 1000 * abs(after_fall - final_code0)
 print settle_error_mv
+
+* how far the code 3 reference still moved over its last 20 us
+let reference_drift_mv = 1000 * abs(final_code3 - earlier_code3)
+print reference_drift_mv
 .endc
 .end
