@@ -22,8 +22,4 @@ xpair_r dump vcm source_r source_r sg13_lv_pmos w=100u l=0.5u ng=10
 xdiode_s cmfb cmfb vss vss sg13_lv_nmos w=10.5u l=1u ng=2
 xdiode_r dump dump vss vss sg13_lv_nmos w=10.5u l=1u ng=2
 
-* estimated wire loads until layout
-cwire_sense sense vss 20f
-cwire_cmfb cmfb vss 40f
-
 .ends vga_cmfb
