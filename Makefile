@@ -1,4 +1,6 @@
 CONFIG := signoff/ladrix.toml
+# the drawn blocks' own configurations first, then the channel's
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 BENCHES := ac noise hd3 offset settle supply function stability startup recovery
 JOBS ?= $(shell nproc)
 TYPICAL := build/typical
@@ -43,7 +45,7 @@ test-rtl: $(TB_VVP)
 
 # the pending list is printed whatever the verdict
 signoff: rtl layout
-	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # crossings of the corners, outside CI; the channel as a schematic

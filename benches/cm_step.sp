@@ -1,11 +1,11 @@
 Ladrix cm_step: 1 MHz gain at code 3 before and 10 us after an input common-mode step of 0.15 V
 .include ../circuits/vga_channel.spice
-.param vdd=1.2 step=0.15
+.param vdd=1.2 step=0.15 direction=1
 
 vsupply vdd 0 {vdd}
 
 * 25 mv peak differential tone on a common mode that steps at 15 us, 500 ohm a side
-vcommon common 0 pwl(0 0.6 15u 0.6 15.1u {0.6 + step})
+vcommon common 0 pwl(0 0.6 15u 0.6 15.1u {0.6 + direction*step})
 vtone_p source_p common sin(0 12.5m 1Meg 0 0 0)
 vtone_n source_n common sin(0 -12.5m 1Meg 0 0 0)
 rsource_p source_p inp 500
@@ -28,7 +28,7 @@ tran 5n 35u 0 5n
 wrdata cm_step_up.txt v(source_p) v(source_n) v(outp) v(outn)
 meas tran summing_up_v find v(xdut.sum_p) at=25u
 
-alterparam step = -0.15
+alterparam direction = -1
 reset
 tran 5n 35u 0 5n
 wrdata cm_step_down.txt v(source_p) v(source_n) v(outp) v(outn)
