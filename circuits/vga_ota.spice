@@ -43,9 +43,4 @@ xzero_n mid_n comp_n vss rppd w=1u l=2u
 xmiller_p comp_p outp cap_cmim w=31.6u l=31.6u
 xmiller_n comp_n outn cap_cmim w=31.6u l=31.6u
 
-* estimated wire loads until layout
-cwire_tail tail vss 30f
-cwire_mid_p mid_p vss 20f
-cwire_mid_n mid_n vss 20f
-
 .ends vga_ota
