@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 RTL_VVP := build/rtl/vga_control.vvp
 TB_VVP := build/rtl/vga_control_tb.vvp
 
-.PHONY: all rtl layout test test-own test-rtl signoff crossed clean
+.PHONY: all rtl layout plots test test-own test-rtl signoff crossed clean
 
 all: rtl layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL)
@@ -21,6 +21,10 @@ all: rtl layout
 rtl: $(RTL_VVP)
 
 layout: $(GDS)
+
+# the committed pictures of the drawn blocks
+plots: layout
+	$(PYTHON_EXE) doc/plots/layouts.py
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)

@@ -20,21 +20,24 @@ xswitch_n2 vdd vss en2 xn2 sum_n vcm vga_switch units=2
 xswitch_n4 vdd vss en4 xn4 sum_n vcm vga_switch units=4
 xfeedback_n vss sum_n outp fast vga_feedback
 
-* estimated wire loads until layout: 0.2 fF/um of metal
-cwire_sum_p sum_p vss 40f
-cwire_sum_n sum_n vss 40f
+* estimated wire loads between blocks, 0.2 ff/um of metal on the floorplan: the arrays
+* (125 x 112 um) mirrored either side of the ota (114 x 95 um), switches in the gaps, the
+* cmfb below the ota and rf above it. the drawn blocks' own wiring is in their extraction.
+cwire_sum_p sum_p vss 30f
+cwire_sum_n sum_n vss 30f
 cwire_outp outp vss 60f
 cwire_outn outn vss 60f
-cwire_inp inp vss 60f
-cwire_inn inn vss 60f
-cwire_xp1a xp1a vss 8f
-cwire_xp1b xp1b vss 8f
-cwire_xp2 xp2 vss 12f
-cwire_xp4 xp4 vss 20f
-cwire_xn1a xn1a vss 8f
-cwire_xn1b xn1b vss 8f
-cwire_xn2 xn2 vss 12f
-cwire_xn4 xn4 vss 20f
+cwire_inp inp vss 10f
+cwire_inn inn vss 10f
+cwire_xp1a xp1a vss 5f
+cwire_xp1b xp1b vss 5f
+cwire_xp2 xp2 vss 5f
+cwire_xp4 xp4 vss 5f
+cwire_xn1a xn1a vss 5f
+cwire_xn1b xn1b vss 5f
+cwire_xn2 xn2 vss 5f
+cwire_xn4 xn4 vss 5f
+cwire_cmfb cmfb vss 10f
 cwire_vcm vcm vss 100f
 .ends
 
