@@ -7,14 +7,15 @@ TYPICAL := build/typical
 
 DRAWN := vga_ota vga_cmfb vga_array
 GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 PYTHON_EXE ?= python3
 
 RTL_VVP := build/rtl/vga_control.vvp
 TB_VVP := build/rtl/vga_control_tb.vvp
 
-.PHONY: all rtl layout plots test test-own test-rtl signoff crossed clean
+.PHONY: all rtl layout extracted plots test test-own test-rtl signoff crossed clean
 
-all: rtl layout
+all: rtl extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL)
 	@cat $(TYPICAL)/spec/table.md
 
@@ -29,6 +30,17 @@ plots: layout
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
+
+# Magic's extraction writes every finger as a device; the channel simulates it merged
+extracted: $(MERGED)
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds circuits/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice benches/merge_fingers.py
+	python3 benches/merge_fingers.py $< $@
 
 # d_cosim loads this file, so it must hold vga_control alone as its top module
 $(RTL_VVP): rtl/vga_control.sv
@@ -48,7 +60,7 @@ test-rtl: $(TB_VVP)
 	vvp -n $<
 
 # the pending list is printed whatever the verdict
-signoff: rtl layout
+signoff: rtl extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

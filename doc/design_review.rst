@@ -66,4 +66,69 @@ The plan was reviewed before any circuit existed, against the specification and 
      - The binding rows are judged on schematic blocks only. Coupling drawn into an array (35 fF from the input plates to the summing node) moves the first step to 5.73 dB while the schematic channel still passes.
      - serious
      - Once a block is drawn its layout is named in the channel's configuration, so every bench of the channel simulates the extracted OTA, CMFB and both arrays together at every corner of each row.
-     - not built yet: listed in the pending list until the drawn blocks land
+     - every row of the channel's configuration, which names the three layouts; the array's own configuration holds the gain step with both arrays extracted
+
+Review of the first release and of the layout plan
+--------------------------------------------------
+
+The first release was read again as a design review, with probe runs of single benches at single corners and cases that the specification does not name, and the layout plan was read against the kit's rules and PCells. Every row was met on the schematic at the four corners. The lines below are what the rows did not show, numbered on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - At slow_cold the OTA tail had 57 mV of margin over its VDSAT of 0.126 V, and the CMFB tails 60 and 65 mV. An input common-mode step that lifts the summing nodes pushes them into triode, and at +0.3 V the 1 MHz gain fell by 11 dB until Rf or a reset restored it.
+     - serious
+     - The pbias unit is 16u/0.5u (was 8u/1u), which gives the three tails a VDSAT of 0.098 V at slow_cold with the same gate area. The largest step that the channel takes at code 3 and slow_cold is in the design notes.
+     - cm_step row at every corner: code 3, steps of +0.15 V and -0.15 V, gain 10 us later within 0.5 dB
+   * - 13
+     - The settle bench took the code-0 operating point as the final value of both changes, but the DC output moves with the code (the connected switches' gate tunnelling through Rf), so the figure was mostly that difference.
+     - serious
+     - The bench stops the clock from 10 us to 148 us, while the channel settles at code 3, and takes the output at 148 us as the first change's final value. The second change returns to code 0, the starting operating point. A change of the switches that made the DC independent of the code was tried and dropped (design notes).
+     - settle row with samples; the bench prints reference_drift_mv, the reference's own movement over its last 20 us
+   * - 14
+     - The array cannot be drawn at a pitch of 18.2 + 1.72 um, because the cmim PCell's Metal5 reaches 0.6 um beyond each MIM and leaves 0.52 um between plates of different nets. The kit's deck does not flag it.
+     - serious
+     - Pitch of 20.0 um, held by construction.
+     - DRC of vga_array; a test measures the Metal5 gaps between nets in the built GDS
+   * - 15
+     - vga_array had no vss pin, so its dummy ring would float in the extracted netlist or fail LVS.
+     - serious
+     - vss added to vga_array and to both instances. The dummies and a ptap ring are on vss.
+     - LVS of vga_array
+   * - 16
+     - The HD3 window carries the high-pass start-up slope (8.7 mV at fast_hot), which a plain DFT reads as -76.3 dBc against -73.6 dBc with the trend removed.
+     - minor
+     - An offset, slope and curvature are fitted together with the tone's harmonics and removed before the FFT.
+     - hd3 row; a test of a known tone on a known slope
+   * - 17
+     - The CMFB's DC loop gain of about 27 leaves the output common mode below vcm, and with it the output NMOS's margin at the 0.8 Vpp trough.
+     - minor
+     - The offset bench prints output_cm_error_mv at every corner and sample. The CMFB gain stays as it is while the extracted HD3 holds its margin.
+     - offset bench figure output_cm_error_mv; hd3 row
+   * - 18
+     - gain_code reached the enable flops and the counter without a register, so a code that changes near an edge could update the enables while the counter missed the change.
+     - minor
+     - gain_code is registered once before decode and change detection, so the enables follow on the second edge.
+     - controller testbench: changes 0.1 ns before and after an edge, each checked for its hold
+   * - 19
+     - A 4x overload at code 3 leaves 12 to 14 mV at the output 2 to 5 us after it ends at fast_hot, decaying with Rf times Cf.
+     - minor
+     - None needed. It will be stated in the datasheet.
+     - not built yet: the datasheet
+   * - 20
+     - The OTA was budgeted at 5,000 um2, but the Miller capacitors alone take 2,150 um2 with their Metal5.
+     - minor
+     - Budget of 8,000 um2. The drawn OTA takes 10,735 um2 (design notes).
+     - vga_ota.area_um2 in the OTA's own sign-off
+   * - 21
+     - The input pair's n-well is on tail beside the vdd n-well, and the tail device joins the two nets in the deck's view, so their spacing is not checked: a 0.75 um gap passed.
+     - serious
+     - The wells stay at least 2.2 um apart by construction.
+     - a test of the built OTA GDS that measures the gap between n-wells of different nets, and the same test for the CMFB
