@@ -64,12 +64,12 @@ signoff: rtl extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# crossings of the corners, outside CI; the channel as a schematic
+# crossings of the corners, outside CI, on the extracted blocks
 CROSSED := slow_hot_high,fast_cold_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs,fast_cold_wcs
 CROSSED_BENCHES := ac noise hd3 supply stability cm_step startup recovery
 
-crossed: rtl
-	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --schematic --samples 0 -j $(JOBS) --out build/crossed
+crossed: rtl extracted
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build
