@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the channel was designed, with its cause and the fix that was kept. Unless an entry names another run, its figures come from operating-point, AC, noise and transient runs of the schematic channel, made by hand in ngspice at the corner named while the block was designed. Those scratch decks are not kept in the project; the benches under benches/ measure the same quantities at every corner.
+Each entry is a failure met while the channel was designed, with its cause and the fix that was kept. Unless an entry names another run, its figures come from operating-point, AC, noise and transient runs of the schematic channel, made by hand in ngspice at the corner named while the block was designed. Those scratch decks are not kept in the project; the benches under benches/ measure the same quantities at every corner. Runs named as `signoff sim` were made with the project's configuration at the commit that introduced the entry.
 
 Input pair headroom
 -------------------
@@ -59,3 +59,64 @@ Icarus and unknown values
 -------------------------
 
 Icarus 13 returns 1 from $isunknown on a concatenation of known bits, so the controller testbench checks its outputs for unknowns with a reduction XOR. An asynchronous reset that is low from a declaration initialiser never triggers in Icarus, so the testbench drives rst_n from X to 0 at time 0.
+
+Tail headroom at slow_cold
+--------------------------
+
+The OTA tail and both CMFB tails had 0.182 to 0.191 V across them at slow_cold against a VDSAT of 0.126 V, with the pbias unit at 8u/1u and 5 uA. An input common-mode step that lifts the summing nodes by 0.06 V takes that margin. The devices run in moderate inversion at -40 C, where VDSAT falls slowly with W/L: twice the width at 1 um gave 0.107 V, and 12u/0.5u gave 0.102 V. The unit kept is 16u/0.5u, which gives 0.098 V with the same gate area as before. Every pbias device (reference, tail, catch devices, second-stage sources and CMFB tails) was resized with it, so the mirror ratios are unchanged.
+
+Largest input common-mode step at slow_cold
+-------------------------------------------
+
+The cm_step bench steps both inputs through the source and compares the 1 MHz gain at code 3, 10 us after the step, with the gain before it. `signoff sim signoff/ladrix.toml cm_step --corner slow_cold --at step=0.15,0.2,0.25,0.3,0.35` on the extracted blocks gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Gain change, step up
+     - Gain change, step down
+   * - +/- 0.15 V
+     - 0.12 dB
+     - 0.06 dB
+   * - +/- 0.20 V
+     - 2.19 dB
+     - 0.09 dB
+   * - +/- 0.25 V
+     - 12.2 dB
+     - 0.16 dB
+   * - +/- 0.30 V
+     - 24.9 dB
+     - 0.36 dB
+   * - +/- 0.35 V
+     - 37.9 dB
+     - 1.13 dB
+
+A rising step lifts the summing nodes by about 0.6 of the step at code 3 (to 0.567 V for +0.2 V), and beyond +0.15 V the input pair runs out of headroom until Rf (about 1 ms at slow_cold) or a reset restores it. A falling step is taken down to -0.3 V. At slow_cold the mixer's common mode must therefore stay within +0.15 V and -0.3 V of the level at which the channel was last reset or held after a code change.
+
+Settle error measured against the wrong final value
+---------------------------------------------------
+
+The settle bench compared both code changes with the code-0 operating point. The DC output moves with the code, because each connected switch tunnels gate current into its summing node and the mismatch of that current between the two sides, through Rf, is a differential voltage. The first attempt to remove the dependence put a copy of each connect switch on the summing node, on while its segment is parked, so that one of the two always tunnels. Over 30 samples at fast_hot (offset bench, `signoff sim ... offset --corner fast_hot`) the shift of the DC output between code 0 and code 3 grew from 0.004 to 0.6 mV in five samples without the copies to 0.21 to 2.83 mV with them: the tunnelling current's own mismatch, now drawn from twice as many devices, outweighs the common part that the copies cancel. The copies were removed.
+
+The bench was changed instead. It stops the clock from 10 us to 148 us, once the hold after the first change is over, and the channel settles at code 3 with long time steps. The output at 148 us is the first change's final value, and the bench prints how far it still moved over its last 20 us (reference_drift_mv). At fast_hot over 10 samples that drift was at most 0.009 mV, and the settle error, now against the right final values, reached 1.63 mV (schematic, `signoff sim signoff/ladrix.toml settle --corner fast_hot`) where the old bench had read 0.54 mV. The error is almost all the DC step after a change to code 3: the hold brings the output to its fast-mode DC, and when the branch opens it drifts to the normal-mode DC with Rf times Cf (6.6 us at fast_hot). Halving the connect switches to 2u a unit halves their tunnelling current, and the same run gave 0.97 mV. The segment poles move from about 200 to 110 MHz, and the bandwidth at slow_hot from 17.6 to 16.4 MHz.
+
+Output common mode and the CMFB's own offset
+--------------------------------------------
+
+The offset bench prints the output common mode against the reference (output_cm_error_mv). Over 30 samples at fast_hot on the schematic it ran from -35.3 to +4.6 mV (sigma 8.2 mV, `signoff sim signoff/ladrix.toml offset --corner fast_hot`). The CMFB pair's own offset reaches the output common mode directly. No row covers it. The HD3 row, which runs without mismatch, keeps more than 20 dB of margin.
+
+Array frame on the wrong layer
+------------------------------
+
+The first drawn array put its Metal5 frame, which ties the dummies to vss, on another layer, so the dummy plates floated. LVS refused the block, and the channel with that array read a first gain step of 5.759 dB at slow_cold. The frame was moved to Metal5, and the array's own sign-off passes with gain steps of 5.964 to 6.006 dB at the four corners.
+
+OTA area
+--------
+
+The drawn OTA takes 113.6 by 94.5 um, 10,735 um2, against the 8,000 um2 that the architecture budgets. The vdd well with the tail, catch devices and second-stage sources in four rows of 8 um fingers takes 3,796 um2, the tail well with the pair and neutralisers 1,709 um2, and the two Miller capacitors 2,152 um2. The width is set by the two capacitors beside the tail well. Placing the capacitors over the sources would save about a quarter and was not tried.
+
+Simulation time of the extracted blocks
+---------------------------------------
+
+Magic writes each finger as a transistor, so the extracted OTA reached ngspice as 600 devices where the schematic has 16. The HD3 bench at tt took 164 s with the extracted OTA against 16.5 s on the schematic, and the CMFB's 71 devices added 15 s. benches/merge_fingers.py merges the parallel fingers of each extracted block into one device with the summed width, junction areas and perimeters and the finger count as ng, and leaves the wiring capacitors as Magic wrote them. The channel's configuration simulates that netlist, which signoff checks against the schematic and against Magic's capacitance. The same bench took 22 s. Each block's own configuration simulates Magic's netlist as it is.
