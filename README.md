@@ -46,15 +46,23 @@ The offset bench also prints the summing node's DC current through Rf (gate_curr
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: vga_ota, vga_cmfb, vga_array, vga_switch, vga_feedback, vga_bias, and the top level vga_channel |
+| layout/ | one klayout.db script a drawn block: vga_ota.py, vga_cmfb.py, vga_array.py |
 | rtl/ | vga_control.sv, the controller |
 | tb/ | the controller's self-checking Icarus testbench |
-| benches/ | one ngspice deck a bench, the controller's co-simulation harness, and the measurement scripts |
-| signoff/ | the sign-off configuration, the copy of the specification's limits, and the pending list |
-| tests/ | tests of the project's own measurement code and netlists |
-| doc/ | design review, design notes |
+| benches/ | one ngspice deck a bench, the controller's co-simulation harness, the measurement scripts, merge_fingers.py for the extracted netlists, and the crossed-corner configuration |
+| signoff/ | the channel's configuration, one configuration a drawn block, the copies of the specification's limits, and the pending list |
+| tests/ | tests of the project's own measurement code, netlists and built layouts; tests/faults/ holds the planted faults |
+| doc/ | design review, design notes, and plots/ with the pictures of the drawn blocks and their generator |
 
 ## Commands
 
-`make` builds the controller from source and runs every bench at the typical corner, then prints the results table. `make test` runs the project's own tests, the controller's testbench, and `signoff run` on every configuration in signoff/, then prints signoff/pending. `.ci/run` installs the Python packages the tests use and calls `make test`.
+`make` builds the controller and the three layouts from source, extracts them, and runs every bench at the typical corner, then prints the results table. `make test` runs the project's own tests, the controller's testbench, and `signoff run` on every configuration in signoff/ (the three drawn blocks, then the channel), then prints signoff/pending. `.ci/run` installs the Python packages that the tests use and calls `make test`.
 
-The project needs these tools of the machine: ngspice 45 with its XSPICE code models and Icarus Verilog's ivlng bridge, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges the channel against the specification's limits at every corner, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that is how the channel stands until every part of the specification is built.
+| Target | Does |
+|---|---|
+| `make layout` | runs the layout scripts into build/gds/ |
+| `make extracted` | extracts each drawn block with `signoff extract` and merges its parallel fingers into build/merged/, the netlists that the channel simulates |
+| `make plots` | renders doc/plots/vga_ota.png, vga_cmfb.png and vga_array.png from the built GDS with doc/plots/layouts.py |
+| `make crossed` | runs the shorter benches outside CI at six crossings of process, supply, temperature and passives (benches/crossed.toml) |
+
+The project needs these tools of the machine: ngspice 45 with its XSPICE code models and Icarus Verilog's ivlng bridge, Icarus Verilog, Python 3 with numpy and pytest, KLayout's Python module (in `$PYTHON_EXE` for the layout scripts, and from PyPI for the layout tests), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges the channel against the specification's limits at every corner, and the drawn blocks for DRC, LVS and extraction, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that is how the channel stands until every part of the specification is built.
