@@ -120,3 +120,64 @@ Simulation time of the extracted blocks
 ---------------------------------------
 
 Magic writes each finger as a transistor, so the extracted OTA reached ngspice as 600 devices where the schematic has 16. The HD3 bench at tt took 164 s with the extracted OTA against 16.5 s on the schematic, and the CMFB's 71 devices added 15 s. benches/merge_fingers.py merges the parallel fingers of each extracted block into one device with the summed width, junction areas and perimeters and the finger count as ng, and leaves the wiring capacitors as Magic wrote them. The channel's configuration simulates that netlist, which signoff checks against the schematic and against Magic's capacitance. The same bench took 22 s. Each block's own configuration simulates Magic's netlist as it is.
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with low supply and worst-case passives, and fast devices with high supply and best-case passives. `make crossed` runs the shorter benches on the extracted blocks, without mismatch, at six crossings: ss at 1.32 V and 125 C (slow_hot_high), ff at 1.08 V and -40 C (fast_cold_low), ss with bcs passives at 1.08 V and -40 C and at 125 C (slow_cold_bcs, slow_hot_bcs), and ff with wcs passives at 1.32 V and 125 C and at -40 C (fast_hot_wcs, fast_cold_wcs). Every row was met at every crossing. The offset and settle rows, which depend on mismatch, and the function row were not run there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the crossings
+     - At
+   * - gain_step
+     - at least 5.77, at most 6.27 dB
+     - 5.9632 dB
+     - fast_hot_wcs
+   * - bandwidth
+     - at least 10 MHz
+     - 18.157 MHz
+     - slow_hot_high
+   * - highpass
+     - at most 30 kHz
+     - 21.876 kHz
+     - slow_hot_bcs
+   * - noise
+     - at most 45 uVrms
+     - 33.769 uVrms
+     - slow_hot_bcs
+   * - noise_stretch
+     - at most 35 uVrms
+     - 33.769 uVrms
+     - slow_hot_bcs
+   * - hd3
+     - at most -50 dBc
+     - -71.808 dBc
+     - fast_hot_wcs
+   * - supply_current
+     - at most 2.4 mA
+     - 1.0952 mA
+     - fast_cold_wcs
+   * - stability_differential
+     - at least 45 deg
+     - 69.49 deg
+     - slow_hot_bcs
+   * - stability_common_mode
+     - at least 45 deg
+     - 59.43 deg
+     - slow_hot_bcs
+   * - startup
+     - at most 20 us
+     - 0.76 us
+     - fast_cold_low
+   * - recovery
+     - at most 20 us
+     - 1.113 us
+     - slow_cold_bcs
+   * - cm_step
+     - at most 0.5 dB
+     - 0.1469 dB
+     - slow_hot_high
