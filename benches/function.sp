@@ -20,8 +20,14 @@ cload_n outn 0 1p
 
 * clock, reset and code
 * The code changes midway between clock edges, after each fit window of
-* 10 cycles that starts once the hold has ended.
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+* 10 cycles that starts once the hold has ended. The clock runs through the
+* power-up hold and from 0.1 us before each change until its hold is over,
+* because the controller's outputs are static in between and the channel has
+* no other path from the clock.
+vclock_start clock_start 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n 280)
+vclock_first clock_first clock_start pulse(0 {vdd} 16.9u 100p 100p 12.4n 25n 52)
+vclock_second clock_second clock_first pulse(0 {vdd} 28.4u 100p 100p 12.4n 25n 52)
+vclock_third clock_source clock_second pulse(0 {vdd} 39.9u 100p 100p 12.4n 25n 52)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rreset reset_source rst_n 1k

@@ -16,7 +16,9 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 * clock, code 3, power-up reset, and a 1 us reset at 10 us
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+* The clock stops at 18 us, once the hold after the second reset is over, because the
+* controller's outputs are static after it and the channel has no other path from the clock.
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n 720)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 10u {vdd} 10.001u 0 11u 0 11.001u {vdd})
 rreset reset_source rst_n 1k
@@ -32,7 +34,7 @@ xcontrol vdd 0 clk rst_n gain0 gain1 en1 en2 en4 fast vga_controller settle=0
 
 .control
 save v(vdd) v(outp) v(outn) v(xdut.sum_p) v(xdut.sum_n)
-tran 5n 34u 0 5n
+tran 5n 34u 0 50n
 
 * the state just before the reset, to show what it frees
 let summing = (v(xdut.sum_p) + v(xdut.sum_n))/2

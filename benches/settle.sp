@@ -19,11 +19,12 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 * clock, reset, and code changes at 7.0125 us and 150.0125 us, midway between clock edges
-* The clock stops from 10 us to 148 us, once the hold after the first change is over and
-* the controller's outputs are static. The channel then settles at code 3 with long time
-* steps, and its output at 148 us is the final value of the first change in this sample.
-vclock_first clock_first 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n 400)
-vclock_second clock_source clock_first pulse(0 {vdd} 148u 100p 100p 12.4n 25n 200)
+* The clock runs only until each hold is over (8.25 us and 151.3 us), because the controller's
+* outputs are static after it and the channel has no other path from the clock. The channel
+* then settles at code 3 with long time steps, and its output at 148 us is the final value of
+* the first change in this sample.
+vclock_first clock_first 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n 330)
+vclock_second clock_source clock_first pulse(0 {vdd} 149.9u 100p 100p 12.4n 25n 56)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rreset reset_source rst_n 1k

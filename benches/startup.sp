@@ -18,7 +18,9 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 * clock, code 0, and reset released 1 us after the supply reaches 90 %
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+* The clock stops at 17 us, once the power-up hold is over, because the controller's outputs
+* are static after it and the channel has no other path from the clock.
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n 680)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 10u 0 10.001u {vdd})
 rreset reset_source rst_n 1k
@@ -31,7 +33,7 @@ xcontrol vdd 0 clk rst_n 0 0 en1 en2 en4 fast vga_controller settle=0
 
 .control
 save v(vdd) v(outp) v(outn) v(xdut.sum_p) v(xdut.sum_n)
-tran 5n 35u 0 5n uic
+tran 5n 35u 0 50n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vdd) v(outp) v(outn) v(xdut.sum_p) v(xdut.sum_n)

@@ -55,6 +55,8 @@ Run time of the controller benches
 
 With the controller in the loop the 40 MHz clock edges, not the channel, set the time step, and ngspice reduces trtol to 1 for XSPICE devices whatever the deck asks. At reltol of 1e-4 a 12 us cut of the start-up deck at tt, run by hand, took 111 s, and 56 s at 1e-3. The decks with the controller set reltol to ngspice's default of 1e-3. The other benches keep 1e-4.
 
+With the blocks extracted, the first full run of `.ci/run` took 40 minutes on 8 cores, 19 of them for the rows and 19 for the two planted faults, whose settle row runs 40 samples twice (clean and faulted). A settle run took 112 s on average, about 58 time points a clock cycle (22,488 time points at tt, 65 of its 78 s in device evaluation). Slower clock edges (1 ns) made it worse (114 s against 78 s in the same deck run by hand), and the trapezoidal rule saved a quarter but is not used, because the kit's MOS models converge reliably only with gear. What was kept is to run the clock only while the controller has work: through the power-up hold and from 0.1 us before each code change until its hold is over. The controller's outputs are static in between, and the channel has no other path from the clock. At slow_cold the function bench went from 342 to 150 s, start-up from 194 to 128 s (with a largest step of 50 ns), recovery from 273 to 151 s, and every figure stayed the same to its last digit. The settle bench at tt went from 116 to 94 s.
+
 Icarus and unknown values
 -------------------------
 
@@ -119,7 +121,7 @@ The drawn OTA takes 113.6 by 94.5 um, 10,735 um2, against the 8,000 um2 that the
 Simulation time of the extracted blocks
 ---------------------------------------
 
-Magic writes each finger as a transistor, so the extracted OTA reached ngspice as 600 devices where the schematic has 16. The HD3 bench at tt took 164 s with the extracted OTA against 16.5 s on the schematic, and the CMFB's 71 devices added 15 s. benches/merge_fingers.py merges the parallel fingers of each extracted block into one device with the summed width, junction areas and perimeters and the finger count as ng, and leaves the wiring capacitors as Magic wrote them. The channel's configuration simulates that netlist, which signoff checks against the schematic and against Magic's capacitance. The same bench took 22 s. Each block's own configuration simulates Magic's netlist as it is.
+Magic writes each finger as a transistor, so the extracted OTA reached ngspice as 600 devices where the schematic has 16. The HD3 bench at tt took 164 s with the extracted OTA against 16.5 s on the schematic, and the CMFB's 71 devices added 15 s. benches/merge_fingers.py merges the parallel fingers of each extracted block into one device with the summed width, junction areas and perimeters and the finger count as ng, and leaves the wiring capacitors as Magic wrote them. The channel's configuration simulates that netlist. signoff refuses it unless it matches the schematic (a copy with one unit of the four-unit segment removed was refused before any simulation), and its help says that it must also hold at least half of Magic's capacitance, which merging leaves whole. The same bench took 22 s. Each block's own configuration simulates Magic's netlist as it is.
 
 Crossed corners
 ---------------
