@@ -118,6 +118,11 @@ OTA area
 
 The drawn OTA takes 113.6 by 94.5 um, 10,735 um2, against the 8,000 um2 that the architecture budgets. The vdd well with the tail, catch devices and second-stage sources in four rows of 8 um fingers takes 3,796 um2, the tail well with the pair and neutralisers 1,709 um2, and the two Miller capacitors 2,152 um2. The width is set by the two capacitors beside the tail well. Placing the capacitors over the sources would save about a quarter and was not tried.
 
+Spacings that the kit's deck does not flag
+------------------------------------------
+
+Two spacings pass the kit's DRC deck, as signoff runs it, when they are too small. Wide Metal5 bottom plates of different nets need 0.60 um (Mn.f), but gaps of 0.48 and 0.52 um were not flagged, because the check is shielded. N-wells of different nets need 1.8 um (NW.b1) and 2.2 um to the other net's nBuLay (NBL.d), but where a PMOS joins the two nets the deck sees one net and skips the check, so a 0.75 um gap between the OTA's tail well and its vdd well passed. Both spacings are held by construction in the layout scripts, and three short tests of the built GDS measure them in place of the deck: the array's Metal5 gaps between nets (0.600 um), the OTA's tail well to its vdd well (14.66 um) and the CMFB's wells of different nets (4.0 um). Each test also measures a known gap in a small layout that it builds, so a measurement that reads nothing cannot pass.
+
 Simulation time of the extracted blocks
 ---------------------------------------
 
