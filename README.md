@@ -20,26 +20,39 @@ In band, v(outp) - v(outn) = +G (v(inp) - v(inn)).
 
 ## Results
 
-Every figure below is from the schematic (SPICE netlists with the kit's junction areas and estimated wire loads; no block is drawn yet), made by `signoff run signoff/ladrix.toml` at the four corners of the limits file. The typical column is the tt corner alone. The worst column is over tt, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C) and fast_hot (ff, 1.32 V, 125 C), with the kit's worst or best passives, and over the fixed-seed mismatch samples where the row has them.
+The channel's figures below come from `signoff run signoff/ladrix.toml` in `.ci/run` on a fresh clone of commit 09a2680, at the four corners of the limits file. vga_ota, vga_cmfb and both vga_array instances are simulated from their drawn layouts (Magic's extraction, capacitance only, with parallel fingers merged), and vga_switch, vga_feedback and vga_bias from their SPICE netlists with the kit's junction areas and estimated wire loads, so the source of every channel row is the extracted channel. The typical column is the tt corner alone. The worst column is over tt, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C) and fast_hot (ff, 1.32 V, 125 C), with the kit's worst or best passives, and over the fixed-seed mismatch samples where the row has them.
 
-| Row | Limit | Typical (tt) | Worst | Worst at |
+| Row | Limit | Source | Typical (tt) | Worst | Worst at |
+|---|---|---|---|---|---|
+| gain step between adjacent codes at 1 MHz | 5.77 to 6.27 dB | extracted | 5.979 to 6.004 dB | 5.962 dB | fast_hot |
+| -3 dB bandwidth, every code | at least 10 MHz | extracted | 22.6 MHz (code 3) | 16.4 MHz | slow_hot, code 3 |
+| high-pass corner, normal mode (stretch) | at most 30 kHz | extracted | 12.0 kHz | 21.9 kHz | fast_hot |
+| input-referred noise, 100 kHz to 10 MHz, 18 dB | at most 45 uVrms (stretch 35) | extracted | 25.0 uVrms | 31.5 uVrms | fast_hot |
+| HD3, 0.8 Vpp differential out, 1 MHz, 18 dB | at most -50 dBc | extracted | -79.9 dBc | -71.9 dBc | fast_hot |
+| output offset, mean and 3 sigma of 30 samples, worst code | within 15 mV | extracted | 1.99 mV | 2.68 mV | fast_hot, code 3 |
+| settle error 2 us after a code change, 10 samples | at most 2 mV | extracted | 0.17 mV | 0.97 mV | fast_hot |
+| supply current, 1.2 V, 27 C | at most 2.4 mA | extracted | 1.022 mA | | tt only |
+| function: gain error over the four codes, controller in the loop | at most 0.5 dB | extracted | 0.065 dB | 0.148 dB | fast_hot |
+| differential phase margin, every code, both modes | at least 45 deg | extracted | 72.7 deg | 69.3 deg | fast_hot |
+| common-mode phase margin | at least 45 deg | extracted | 70.2 deg | 61.4 deg | fast_hot |
+| start-up from 0 V | at most 20 us | extracted | 0.75 us | 0.75 us | tt |
+| recovery from the latched state by a 1 us reset (the channel's own row) | at most 20 us | extracted | 0.90 us | 1.90 us | slow_cold |
+| 1 MHz gain 10 us after an input common-mode step of 0.15 V, code 3 (the channel's own row) | within 0.5 dB | extracted | 0.062 dB | 0.142 dB | slow_hot |
+| model against transistors, controller bench, reset test, flow | | | not built | | signoff/pending |
+
+Each drawn block also has a configuration of its own, which checks its layout and judges one row of the channel with only that block extracted. All three end SIGNOFF PASS in the same run.
+
+| Block | Outline | DRC, LVS | Row with only this block extracted | Worst |
 |---|---|---|---|---|
-| gain step between adjacent codes at 1 MHz | 5.77 to 6.27 dB | 5.984 to 6.012 dB | 5.970 dB | fast_hot |
-| -3 dB bandwidth, every code | at least 10 MHz | 23.2 MHz (code 3) | 17.3 MHz | slow_hot, code 3 |
-| high-pass corner, normal mode (stretch) | at most 30 kHz | 12.0 kHz | 22.0 kHz | fast_hot |
-| input-referred noise, 100 kHz to 10 MHz, 18 dB | at most 45 uVrms (stretch 35) | 24.4 uVrms | 31.2 uVrms | fast_hot |
-| HD3, 0.8 Vpp differential out, 1 MHz, 18 dB | at most -50 dBc | -82.7 dBc | -75.0 dBc | slow_hot |
-| output offset, mean and 3 sigma of 30 samples, worst code | within 15 mV | 2.23 mV | 3.07 mV | fast_hot, code 3 |
-| settle error 2 us after a code change, 10 samples | at most 2 mV | 0.16 mV | 0.54 mV | fast_hot |
-| supply current, 1.2 V, 27 C | at most 2.4 mA | 0.995 mA | | tt only |
-| function: gain error over the four codes, controller in the loop | at most 0.5 dB | 0.053 dB | 0.128 dB | fast_hot |
-| differential phase margin, every code, both modes | at least 45 deg | 76.0 deg | 72.5 deg | fast_hot |
-| common-mode phase margin | at least 45 deg | 72.6 deg | 65.4 deg | fast_hot |
-| start-up from 0 V | at most 20 us | 0.74 us | 0.74 us | tt |
-| recovery from the latched state by a 1 us reset (the channel's own row) | at most 20 us | 0.92 us | 1.97 us | slow_cold |
-| model against transistors, controller bench, reset test, flow | | not built | | signoff/pending |
+| vga_ota | 113.6 x 94.5 um, 10,735 um2 | clean, match | bandwidth, at least 10 MHz | 16.8 MHz at slow_hot |
+| vga_cmfb | 70.3 x 78.1 um, 5,486 um2 | clean, match | common-mode phase margin, at least 45 deg | 63.9 deg at fast_hot |
+| vga_array | 125.2 x 112.2 um, 14,047 um2 | clean, match | gain step, 5.77 to 6.27 dB | 5.962 dB at fast_hot |
 
-The offset bench also prints the summing node's DC current through Rf (gate_current_na: the input pair's gate tunnelling plus the segment switches'). The largest sample reads 0.30 nA at tt, 0.06 nA at slow_cold, 0.08 nA at slow_hot and 2.04 nA at fast_hot, which lifts the summing nodes by about 26 mV at fast_hot, where Rf is 0.6 times its typical value. That is 1 mV over the 25 mV that the design review budgeted, and it costs no row: the start-up band for the summing nodes is 50 mV.
+The offset bench also prints figures that no row judges. The summing node's DC current through Rf (gate_current_na, the input pair's and the connected switches' gate tunnelling) is at most 1.28 nA at fast_hot, about 17 mV through Rf there. The output common mode against vcm (output_cm_error_mv) runs from -30.1 to -3.3 mV at fast_hot and from -26.0 to +25.4 mV over all four corners, mostly the CMFB pair's own offset. The shift of the DC output between code 0 and code 3 (code_shift_mv) is at most 1.02 mV at fast_hot, and the settle bench's code-3 reference still moved by at most 0.0043 mV over its last 20 us.
+
+The drawn blocks are shown in doc/plots/ (vga_ota.png, vga_cmfb.png, vga_array.png), rendered from the built GDS by doc/plots/layouts.py (`make plots`).
+
+`.ci/run` on a fresh clone of commit 09a2680, with an empty HOME, took 2,010 s (33.5 minutes) on 8 cores and exited 0: about 1 minute for the tests and the controller's testbench, 3 minutes for the three drawn blocks' configurations, 13.7 minutes for the channel's rows and 18.2 minutes for its two planted faults, most of it the settle row's 40 samples, which signoff runs clean and with the hold fault. The whole run costs about 250 CPU-minutes, so on a 2-core machine it would take about two hours.
 
 ## Layout of the repository
 
