@@ -48,7 +48,7 @@ Each drawn block also has a configuration of its own, which checks its layout an
 | vga_cmfb | 70.3 x 78.1 um, 5,486 um2 | clean, match | common-mode phase margin, at least 45 deg | 63.9 deg at fast_hot |
 | vga_array | 125.2 x 112.2 um, 14,047 um2 | clean, match | gain step, 5.77 to 6.27 dB | 5.962 dB at fast_hot |
 
-The offset bench also prints figures that no row judges. The summing node's DC current through Rf (gate_current_na, the input pair's and the connected switches' gate tunnelling) is at most 1.28 nA at fast_hot, about 17 mV through Rf there. The output common mode against vcm (output_cm_error_mv) runs from -30.1 to -3.3 mV at fast_hot and from -26.0 to +25.4 mV over all four corners, mostly the CMFB pair's own offset. The shift of the DC output between code 0 and code 3 (code_shift_mv) is at most 1.02 mV at fast_hot, and the settle bench's code-3 reference still moved by at most 0.0043 mV over its last 20 us.
+The offset bench also prints figures that no row judges. The summing node's DC current through Rf (gate_current_na, the input pair's and the connected switches' gate tunnelling) is at most 1.28 nA at fast_hot, about 17 mV through Rf there. The output common mode against vcm (output_cm_error_mv) runs from -30.1 to -3.3 mV at fast_hot and from -30.1 to +25.4 mV over all four corners, mostly the CMFB pair's own offset. The shift of the DC output between code 0 and code 3 (code_shift_mv) is at most 1.02 mV at fast_hot, and the settle bench's code-3 reference still moved by at most 0.0043 mV over its last 20 us.
 
 The drawn blocks are shown in doc/plots/ (vga_ota.png, vga_cmfb.png, vga_array.png), rendered from the built GDS by doc/plots/layouts.py (`make plots`).
 
