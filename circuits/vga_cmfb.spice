@@ -10,6 +10,7 @@ xbypass_n sense outn cap_cmim w=12u l=12u
 * degenerated pmos pair
 * Each side has its own tail and the sources are joined by one resistor, which carries no current
 * at balance, so the degeneration costs no headroom. It cuts the loop's transconductance by about 3.
+* 10 mirror units, 50 ua a side, with the ota tail's vdsat of 0.098 v at slow_cold
 xtail_s source_s pbias vdd vdd sg13_lv_pmos w=160u l=0.5u ng=20
 xtail_r source_r pbias vdd vdd sg13_lv_pmos w=160u l=0.5u ng=20
 xdegen source_s source_r vss rppd w=0.5u l=20u

@@ -26,6 +26,7 @@ xcross_n mid_n mid_p vss vss sg13_lv_nmos w=1u l=0.15u
 * Off while the pair conducts. When the summing nodes rise past pbias and the pair runs out of
 * headroom, these take the tail current into both first-stage outputs, so the output stage and
 * the common-mode loop keep working and the outputs cannot latch at vdd.
+* 20 mirror units a side, half the tail in the two, sized with it so that the recovery row holds
 xcatch_p mid_p pbias tail vdd sg13_lv_pmos w=320u l=0.5u ng=40
 xcatch_n mid_n pbias tail vdd sg13_lv_pmos w=320u l=0.5u ng=40
 
@@ -33,6 +34,7 @@ xcatch_n mid_n pbias tail vdd sg13_lv_pmos w=320u l=0.5u ng=40
 * gm 2.6 ms at 200 ua at slow_hot; l 0.15u keeps vgs, and so the loads' vds, at 0.3 v or more
 xdrive_p outp mid_p vss vss sg13_lv_nmos w=30u l=0.15u ng=6
 xdrive_n outn mid_n vss vss sg13_lv_nmos w=30u l=0.15u ng=6
+* 40 mirror units, 200 ua a side; 0.48 v of vsd left at a 0.6 v output peak
 xsource_p outp pbias vdd vdd sg13_lv_pmos w=640u l=0.5u ng=80
 xsource_n outn pbias vdd vdd sg13_lv_pmos w=640u l=0.5u ng=80
 

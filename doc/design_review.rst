@@ -83,7 +83,7 @@ The first release was read again as a design review, with probe runs of single b
      - Fix
      - Covered by
    * - 12
-     - At slow_cold the OTA tail had 57 mV of margin over its VDSAT of 0.126 V, and the CMFB tails 60 and 65 mV. An input common-mode step that lifts the summing nodes pushes them into triode, and at +0.3 V the 1 MHz gain fell by 11 dB until Rf or a reset restored it.
+     - At slow_cold the OTA tail had 57 mV of margin over its VDSAT of 0.126 V, and the CMFB tails 60 and 65 mV. An input common-mode step that lifts the summing nodes pushes them into triode. In the review's probe run at slow_cold, +0.3 V cut the 1 MHz gain by 11 dB until Rf or a reset restored it.
      - serious
      - The pbias unit is 16u/0.5u (was 8u/1u), which gives the three tails a VDSAT of 0.098 V at slow_cold with the same gate area. The largest step that the channel takes at code 3 and slow_cold is in the design notes.
      - cm_step row at every corner: code 3, steps of +0.15 V and -0.15 V, gain 10 us later within 0.5 dB
