@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 RTL_VVP := build/rtl/vga_control.vvp
 TB_VVP := build/rtl/vga_control_tb.vvp
 
-.PHONY: all rtl layout extracted plots test test-own test-rtl signoff crossed clean
+.PHONY: all rtl layout extracted plots datasheet test test-own test-rtl signoff crossed overload offset300 clean
 
 all: rtl extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL)
@@ -30,6 +30,16 @@ plots: layout
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
+
+# the datasheet's tables and curves: the extracted channel, the schematic's shorter
+# benches and the model at the four corners, and the overload record
+CORNERS := tt,slow_cold,slow_hot,fast_hot
+
+datasheet: rtl extracted overload
+	signoff sim $(CONFIG) ac noise hd3 supply stability function startup recovery cm_step --corner $(CORNERS) -j $(JOBS) --out build/datasheet
+	signoff sim $(CONFIG) ac noise hd3 supply stability --schematic --corner $(CORNERS) -j $(JOBS) --out build/datasheet_schematic
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(JOBS) --out build/datasheet_model
+	python3 doc/plots/datasheet.py
 
 # Magic's extraction writes every finger as a device; the channel simulates it merged
 extracted: $(MERGED)
@@ -70,6 +80,13 @@ CROSSED_BENCHES := ac noise hd3 supply stability cm_step startup recovery
 
 crossed: rtl extracted
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
+
+# long records outside CI, kept in doc/datasheet.rst
+overload:
+	signoff sim benches/records.toml overload --corner fast_hot --schematic --out build/overload
+
+offset300: extracted
+	signoff sim $(CONFIG) offset --corner tt,fast_hot --samples 300 -j $(JOBS) --out build/offset300
 
 clean:
 	rm -rf build

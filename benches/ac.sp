@@ -31,6 +31,9 @@ let gain0 = vdb(out0p, out0n)
 let gain1 = vdb(out1p, out1n)
 let gain2 = vdb(out2p, out2n)
 let gain3 = vdb(out3p, out3n)
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain0 gain1 gain2 gain3
 
 * gain at 1 mhz
 meas ac g0 find gain0 at=1e6

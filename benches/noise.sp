@@ -19,6 +19,10 @@ cload_n outn 0 1p
 
 .control
 noise v(outp, outn) vsource_p dec 50 100k 10Meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 setplot noise2
 let noise_uv = inoise_total*1e6
 echo input_noise_uv = $&noise_uv

@@ -1,0 +1,86 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(pwd)
+work=$root/build/flow
+logs=${SIGNOFF_DIR:-$work}
+stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+design=vga_control
+results=$work/results/ihp-sg13g2/$design/base
+reports=$work/reports/ihp-sg13g2/$design/base
+flow_logs=$work/logs/ihp-sg13g2/$design/base
+
+fail() {
+    echo "flow: $*" >&2
+    exit 1
+}
+
+# flow
+rm -rf "$work"/{objects,results,reports,logs}/ihp-sg13g2/$design
+mkdir -p "$work" "$logs"
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 finish \
+    > "$logs/flow.log" 2>&1 || fail "the flow stopped, see $logs/flow.log"
+
+for file in "$results/6_final.odb" "$results/6_final.spef" "$flow_logs/5_2_route.log"; do
+    [[ -s $file ]] || fail "missing $file"
+done
+[[ -f $reports/5_route_drc.rpt ]] || fail "missing $reports/5_route_drc.rpt"
+
+# routing violations
+# The router logs a count after each pass, the last for the final route, and
+# writes the final route's violations to its report; the two must agree.
+route_violations=$(grep -oP 'Number of violations = \K[0-9]+' "$flow_logs/5_2_route.log" | tail -n 1 || true)
+[[ $route_violations =~ ^[0-9]+$ ]] || fail "no violation count in $flow_logs/5_2_route.log"
+reported=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
+(( reported == route_violations )) || fail "the route log counts $route_violations violations, its report $reported"
+
+# timing, one corner a session, on the flow's own extraction
+cat > "$logs/sta.tcl" <<'EOF'
+read_liberty $::env(LIBERTY)
+read_db $::env(ODB)
+read_sdc $::env(SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(SPEF)
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+report_parasitic_annotation
+check_setup -verbose
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_delay min -format full_clock_expanded -digits 3
+puts "setup_slack_ns = [worst_slack -max]"
+puts "hold_slack_ns = [worst_slack -min]"
+EOF
+
+setup=
+hold=
+for corner in slow_1p08V_125C fast_1p32V_m40C; do
+    LIBERTY=$stdcells/sg13g2_stdcell_$corner.lib ODB=$results/6_final.odb SDC=$root/flow/constraint.sdc \
+        SPEF=$results/6_final.spef openroad -no_init -no_splash -threads 1 -exit "$logs/sta.tcl" \
+        > "$logs/sta_$corner.log" 2>&1 || fail "timing at $corner stopped, see $logs/sta_$corner.log"
+    ! grep -q '^\[ERROR' "$logs/sta_$corner.log" || fail "errors in $logs/sta_$corner.log"
+    grep -q '^Found 0 unannotated drivers' "$logs/sta_$corner.log" \
+        && grep -q '^Found 0 partially unannotated drivers' "$logs/sta_$corner.log" \
+        || fail "nets without parasitics at $corner, see $logs/sta_$corner.log"
+    setup+=" $(grep -oP '^setup_slack_ns = \K\S+' "$logs/sta_$corner.log" || true)"
+    hold+=" $(grep -oP '^hold_slack_ns = \K\S+' "$logs/sta_$corner.log" || true)"
+done
+
+# worst over corners
+worst() {
+    awk '{
+        if (NF != 2) exit 1
+        for (i = 1; i <= NF; i++) {
+            if ($i !~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/ || $i + 0 > 1e6) exit 1
+            if (i == 1 || $i + 0 < low) low = $i + 0
+        }
+        printf "%.4f\n", low
+    }' <<< "$1"
+}
+setup_slack=$(worst "$setup") || fail "setup slack not read:$setup"
+hold_slack=$(worst "$hold") || fail "hold slack not read:$hold"
+
+echo "setup_slack_ns = $setup_slack"
+echo "hold_slack_ns = $hold_slack"
+echo "route_violations = $route_violations"

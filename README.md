@@ -20,25 +20,35 @@ In band, v(outp) - v(outn) = +G (v(inp) - v(inn)).
 
 ## Results
 
-The channel's figures below come from `signoff run signoff/ladrix.toml` in `.ci/run` on a fresh clone of commit 09a2680, at the four corners of the limits file. vga_ota, vga_cmfb and both vga_array instances are simulated from their drawn layouts (Magic's extraction, capacitance only, with parallel fingers merged), and vga_switch, vga_feedback and vga_bias from their SPICE netlists with the kit's junction areas and estimated wire loads, so the source of every channel row is the extracted channel. The typical column is the tt corner alone. The worst column is over tt, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C) and fast_hot (ff, 1.32 V, 125 C), with the kit's worst or best passives, and over the fixed-seed mismatch samples where the row has them.
+The channel's figures below come from `signoff run signoff/ladrix.toml` in `.ci/run` on a fresh clone of commit 09a2680, at the four corners of the limits file, and were identical on 54b7fc5, the last change to the circuits. vga_ota, vga_cmfb and both vga_array instances are simulated from their drawn layouts (Magic's extraction, capacitance only, with parallel fingers merged), and vga_switch, vga_feedback and vga_bias from their SPICE netlists with the kit's junction areas and estimated wire loads, so the source of every channel row is the extracted channel. The typical column is the tt corner alone. The worst column is over tt, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C) and fast_hot (ff, 1.32 V, 125 C), with the kit's worst or best passives, and over the fixed-seed mismatch samples where the row has them. The schematic column is the worst over the same corners with every block from its netlist, and the model column the worst of the real-number model; both come from the runs of `make datasheet` that doc/datasheet.rst names.
 
-| Row | Limit | Source | Typical (tt) | Worst | Worst at |
-|---|---|---|---|---|---|
-| gain step between adjacent codes at 1 MHz | 5.77 to 6.27 dB | extracted | 5.979 to 6.004 dB | 5.962 dB | fast_hot |
-| -3 dB bandwidth, every code | at least 10 MHz | extracted | 22.6 MHz (code 3) | 16.4 MHz | slow_hot, code 3 |
-| high-pass corner, normal mode (stretch) | at most 30 kHz | extracted | 12.0 kHz | 21.9 kHz | fast_hot |
-| input-referred noise, 100 kHz to 10 MHz, 18 dB | at most 45 uVrms (stretch 35) | extracted | 25.0 uVrms | 31.5 uVrms | fast_hot |
-| HD3, 0.8 Vpp differential out, 1 MHz, 18 dB | at most -50 dBc | extracted | -79.9 dBc | -71.9 dBc | fast_hot |
-| output offset, mean and 3 sigma of 30 samples, worst code | within 15 mV | extracted | 1.99 mV | 2.68 mV | fast_hot, code 3 |
-| settle error 2 us after a code change, 10 samples | at most 2 mV | extracted | 0.17 mV | 0.97 mV | fast_hot |
-| supply current, 1.2 V, 27 C | at most 2.4 mA | extracted | 1.022 mA | | tt only |
-| function: gain error over the four codes, controller in the loop | at most 0.5 dB | extracted | 0.065 dB | 0.148 dB | fast_hot |
-| differential phase margin, every code, both modes | at least 45 deg | extracted | 72.7 deg | 69.3 deg | fast_hot |
-| common-mode phase margin | at least 45 deg | extracted | 70.2 deg | 61.4 deg | fast_hot |
-| start-up from 0 V | at most 20 us | extracted | 0.75 us | 0.75 us | tt |
-| recovery from the latched state by a 1 us reset (the channel's own row) | at most 20 us | extracted | 0.90 us | 1.90 us | slow_cold |
-| 1 MHz gain 10 us after an input common-mode step of 0.15 V, code 3 (the channel's own row) | within 0.5 dB | extracted | 0.062 dB | 0.142 dB | slow_hot |
-| model against transistors, controller bench, reset test, flow | | | not built | | signoff/pending |
+| Row | Limit | Schematic, worst | Extracted, typical (tt) | Extracted, worst | Worst at | Model, worst |
+|---|---|---|---|---|---|---|
+| gain step between adjacent codes at 1 MHz | 5.77 to 6.27 dB | 5.968 dB | 5.979 to 6.004 dB | 5.962 dB | fast_hot | |
+| model against transistors, gain at 1 MHz, every code | at most 0.3 dB | | | | fast_hot, code 3 | 0.044 dB |
+| -3 dB bandwidth, every code | at least 10 MHz | 16.7 MHz | 22.6 MHz (code 3) | 16.4 MHz | slow_hot, code 3 | |
+| high-pass corner, normal mode (stretch) | at most 30 kHz | 21.9 kHz | 12.0 kHz | 21.9 kHz | fast_hot | |
+| input-referred noise, 100 kHz to 10 MHz, 18 dB | at most 45 uVrms (stretch 35) | 30.9 uVrms | 25.0 uVrms | 31.5 uVrms | fast_hot | |
+| HD3, 0.8 Vpp differential out, 1 MHz, 18 dB | at most -50 dBc | -72.9 dBc | -79.9 dBc | -71.9 dBc | fast_hot | |
+| output offset, mean and 3 sigma of 30 samples, worst code | within 15 mV | | 1.99 mV | 2.68 mV | fast_hot, code 3 | |
+| settle error 2 us after a code change, 10 samples | at most 2 mV | | 0.17 mV | 0.97 mV | fast_hot | |
+| supply current, 1.2 V, 27 C | at most 2.4 mA | 1.022 mA | 1.022 mA | | tt only | |
+| function: gain error over the four codes, controller in the loop | at most 0.5 dB | | 0.065 dB | 0.148 dB | fast_hot | |
+| differential phase margin, every code, both modes | at least 45 deg | 71.6 deg | 72.7 deg | 69.3 deg | fast_hot | |
+| common-mode phase margin | at least 45 deg | 62.8 deg | 70.2 deg | 61.4 deg | fast_hot | |
+| start-up from 0 V | at most 20 us | | 0.75 us | 0.75 us | tt | |
+| recovery from the latched state by a 1 us reset (the channel's own row) | at most 20 us | | 0.90 us | 1.90 us | slow_cold | |
+| 1 MHz gain 10 us after an input common-mode step of 0.15 V, code 3 (the channel's own row) | within 0.5 dB | | 0.062 dB | 0.142 dB | slow_hot | |
+
+The controller's rows come from `signoff sim signoff/ladrix.toml logic flow` on the tree of this release. The logic bench runs the controller's RTL around the model in Icarus and again in Verilator, and the reset test in Icarus. The flow bench takes the controller through the kit's OpenROAD flow and times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+
+| Row | Limit | Result |
+|---|---|---|
+| failed checks of the controller's testbench around the model | none | 0 (13,075 checks in Icarus and in Verilator) |
+| outputs unknown after reset | none | 0 (8,909 samples) |
+| worst setup slack, routed, slow and fast | at least 0 ns | 17.29 ns at slow |
+| worst hold slack, routed, slow and fast | at least 0 ns | 0.106 ns at fast |
+| detailed-route violations | none | 0 |
 
 Each drawn block also has a configuration of its own, which checks its layout and judges one row of the channel with only that block extracted. All three end SIGNOFF PASS in the same run.
 
@@ -60,16 +70,17 @@ The drawn blocks are shown in doc/plots/ (vga_ota.png, vga_cmfb.png, vga_array.p
 |---|---|
 | circuits/ | one SPICE subcircuit a block: vga_ota, vga_cmfb, vga_array, vga_switch, vga_feedback, vga_bias, and the top level vga_channel |
 | layout/ | one klayout.db script a drawn block: vga_ota.py, vga_cmfb.py, vga_array.py |
-| rtl/ | vga_control.sv, the controller |
-| tb/ | the controller's self-checking Icarus testbench |
-| benches/ | one ngspice deck a bench, the controller's co-simulation harness, the measurement scripts, merge_fingers.py for the extracted netlists, and the crossed-corner configuration |
+| rtl/ | vga_control.sv, the controller, and vga_channel_model.sv, the real-number model |
+| tb/ | the controller's own testbench, the testbench of the controller around the model, the reset test, and the model's 1 MHz testbench |
+| benches/ | one ngspice deck a bench, the command benches (model.py, logic.sh, flow.sh), the controller's co-simulation harness, the measurement scripts, merge_fingers.py for the extracted netlists, and the configurations of the crossed corners and the long records |
+| flow/ | the controller's OpenROAD configuration, constraints and track set-up |
 | signoff/ | the channel's configuration, one configuration a drawn block, the copies of the specification's limits, and the pending list |
 | tests/ | tests of the project's own measurement code, netlists and built layouts; tests/faults/ holds the planted faults |
-| doc/ | design review, design notes, and plots/ with the pictures of the drawn blocks and their generator |
+| doc/ | datasheet, design review, design notes, and plots/ with the datasheet's curves, the pictures of the drawn blocks and their generators |
 
 ## Commands
 
-`make` builds the controller and the three layouts from source, extracts them, and runs every bench at the typical corner, then prints the results table. `make test` runs the project's own tests, the controller's testbench, and `signoff run` on every configuration in signoff/ (the three drawn blocks, then the channel), then prints signoff/pending. `.ci/run` installs the Python packages that the tests use and calls `make test`.
+`make` builds the controller and the three layouts from source, extracts them, and runs every bench at the typical corner, then prints the results table. `make test` runs the project's own tests, the controller's own testbench, and `signoff run` on every configuration in signoff/ (the three drawn blocks, then the channel), then prints signoff/pending. `.ci/run` installs the Python packages that the tests use and calls `make test`.
 
 | Target | Does |
 |---|---|
@@ -77,5 +88,8 @@ The drawn blocks are shown in doc/plots/ (vga_ota.png, vga_cmfb.png, vga_array.p
 | `make extracted` | extracts each drawn block with `signoff extract` and merges its parallel fingers into build/merged/, the netlists that the channel simulates |
 | `make plots` | renders doc/plots/vga_ota.png, vga_cmfb.png and vga_array.png from the built GDS with doc/plots/layouts.py |
 | `make crossed` | runs the shorter benches outside CI at six crossings of process, supply, temperature and passives (benches/crossed.toml) |
+| `make datasheet` | runs the datasheet's benches at the four corners on the extracted channel, the schematic and the model, and draws doc/plots/gain.png, noise.png, code_change.png and overload.png with doc/plots/datasheet.py |
+| `make overload` | the recovery after a 4x overload at code 3, fast_hot, schematic (benches/records.toml) |
+| `make offset300` | the offset bench over 300 mismatch samples at tt and fast_hot |
 
-The project needs these tools of the machine: ngspice 45 with its XSPICE code models and Icarus Verilog's ivlng bridge, Icarus Verilog, Python 3 with numpy and pytest, KLayout's Python module (in `$PYTHON_EXE` for the layout scripts, and from PyPI for the layout tests), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges the channel against the specification's limits at every corner, and the drawn blocks for DRC, LVS and extraction, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that is how the channel stands until every part of the specification is built.
+The project needs these tools of the machine: ngspice 45 with its XSPICE code models and Icarus Verilog's ivlng bridge, Icarus Verilog, Verilator, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for `make datasheet`), KLayout's Python module (in `$PYTHON_EXE` for the layout scripts, and from PyPI for the layout tests), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges the channel against the specification's limits at every corner, and the drawn blocks for DRC, LVS and extraction, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The reference manual of the channel, with its electrical characteristics, curves and application notes, is doc/datasheet.rst.
