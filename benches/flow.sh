@@ -69,15 +69,9 @@ done
 
 # worst over corners
 worst() {
-    awk '{
-        if (NF != 2) exit 1
-        for (i = 1; i <= NF; i++) {
-            if ($i !~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/ || $i + 0 > 1e6) exit 1
-            if (i == 1 || $i + 0 < low) low = $i + 0
-        }
-        printf "%.4f\n", low
-    }' <<< "$1"
+    awk -v corners=2 -f "$root/benches/worst.awk" <<< "$1"
 }
+
 setup_slack=$(worst "$setup") || fail "setup slack not read:$setup"
 hold_slack=$(worst "$hold") || fail "hold slack not read:$hold"
 

@@ -12,14 +12,7 @@ fail() {
     exit 1
 }
 
-# the one figure line NAME = N of a log, a whole number
-figure() {
-    local count value
-    count=$(grep -c "^$1 = " "$2" || true)
-    value=$(grep -oP "^$1 = \K[0-9]+$" "$2" || true)
-    [[ $count == 1 && $value =~ ^[0-9]+$ ]] || return 1
-    echo "$value"
-}
+source "$root/benches/figure.sh"
 
 trap 'kill $(jobs -p) 2> /dev/null || true' EXIT
 

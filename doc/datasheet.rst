@@ -176,7 +176,7 @@ Rows without a note come from these runs of the current design, at the four corn
 - schematic: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability --schematic --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_schematic``
 - model: ``signoff sim signoff/ladrix.toml model --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_model``
 
-These are the three steps of ``make datasheet``. The offset and settle rows run over mismatch samples and come from ``signoff run signoff/ladrix.toml`` in the CI run on commit 09a2680, whose figures were identical on 54b7fc5, the last change to the circuits.
+These are the three steps of ``make datasheet``. The offset and settle rows run over mismatch samples and come from ``signoff run signoff/ladrix.toml`` in the CI run on commit f9c8e85. Every figure that both runs print agrees.
 
 .. list-table::
    :header-rows: 1

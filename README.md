@@ -20,7 +20,7 @@ In band, v(outp) - v(outn) = +G (v(inp) - v(inn)).
 
 ## Results
 
-The channel's figures below come from `signoff run signoff/ladrix.toml` in `.ci/run` on a fresh clone of commit 09a2680, at the four corners of the limits file, and were identical on 54b7fc5, the last change to the circuits. vga_ota, vga_cmfb and both vga_array instances are simulated from their drawn layouts (Magic's extraction, capacitance only, with parallel fingers merged), and vga_switch, vga_feedback and vga_bias from their SPICE netlists with the kit's junction areas and estimated wire loads, so the source of every channel row is the extracted channel. The typical column is the tt corner alone. The worst column is over tt, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C) and fast_hot (ff, 1.32 V, 125 C), with the kit's worst or best passives, and over the fixed-seed mismatch samples where the row has them. The schematic column is the worst over the same corners with every block from its netlist, and the model column the worst of the real-number model; both come from the runs of `make datasheet` that doc/datasheet.rst names.
+The channel's figures below come from `signoff run signoff/ladrix.toml` in `.ci/run` on a fresh clone of commit f9c8e85, at the four corners of the limits file. The channel ends SIGNOFF PASS there, with every row met and the four planted faults caught. vga_ota, vga_cmfb and both vga_array instances are simulated from their drawn layouts (Magic's extraction, capacitance only, with parallel fingers merged), and vga_switch, vga_feedback and vga_bias from their SPICE netlists with the kit's junction areas and estimated wire loads, so the source of every channel row is the extracted channel. The typical column is the tt corner alone. The worst column is over tt, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C) and fast_hot (ff, 1.32 V, 125 C), with the kit's worst or best passives, and over the fixed-seed mismatch samples where the row has them. The schematic column is the worst over the same corners with every block from its netlist, and the model column the worst of the real-number model; both come from the runs of `make datasheet` that doc/datasheet.rst names.
 
 | Row | Limit | Schematic, worst | Extracted, typical (tt) | Extracted, worst | Worst at | Model, worst |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The channel's figures below come from `signoff run signoff/ladrix.toml` in `.ci/
 | recovery from the latched state by a 1 us reset (the channel's own row) | at most 20 us | | 0.90 us | 1.90 us | slow_cold | |
 | 1 MHz gain 10 us after an input common-mode step of 0.15 V, code 3 (the channel's own row) | within 0.5 dB | | 0.062 dB | 0.142 dB | slow_hot | |
 
-The controller's rows come from `signoff sim signoff/ladrix.toml logic flow` on the tree of this release. The logic bench runs the controller's RTL around the model in Icarus and again in Verilator, and the reset test in Icarus. The flow bench takes the controller through the kit's OpenROAD flow and times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+The controller's rows come from the same run. The logic bench runs the controller's RTL around the model in Icarus and again in Verilator, and the reset test in Icarus. The flow bench takes the controller through the kit's OpenROAD flow and times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
 | Row | Limit | Result |
 |---|---|---|
@@ -62,7 +62,7 @@ The offset bench also prints figures that no row judges. The summing node's DC c
 
 The drawn blocks are shown in doc/plots/ (vga_ota.png, vga_cmfb.png, vga_array.png), rendered from the built GDS by doc/plots/layouts.py (`make plots`).
 
-`.ci/run` on a fresh clone of commit 09a2680, with an empty HOME, took 2,010 s (33.5 minutes) on 8 cores and exited 0: about 1 minute for the tests and the controller's testbench, 3 minutes for the three drawn blocks' configurations, 13.7 minutes for the channel's rows and 18.2 minutes for its two planted faults, most of it the settle row's 40 samples, which signoff runs clean and with the hold fault. The whole run costs about 250 CPU-minutes, so on a 2-core machine it would take about two hours.
+`.ci/run` on a fresh clone of commit f9c8e85, with an empty HOME, took 2,363 s (39.4 minutes) on 8 cores and exited 0: less than 2 minutes for the layouts, their extraction, the tests, the controller's own testbench and the three drawn blocks' configurations, 12.3 minutes for the channel's rows and 25.4 minutes for its four planted faults, most of it the settle row's 40 samples, which signoff runs clean and with the hold fault. The whole run cost about 150 CPU-minutes.
 
 ## Layout of the repository
 
