@@ -57,9 +57,9 @@ $(RTL_VVP): rtl/vga_control.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
-$(TB_VVP): rtl/vga_control.sv tb/vga_control_tb.sv
+$(TB_VVP): rtl/vga_control.sv tb/vga_control_tb.sv tb/control_stimulus.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -Itb -o $@ rtl/vga_control.sv tb/vga_control_tb.sv
 
 test: test-own test-rtl signoff
 

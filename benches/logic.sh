@@ -29,9 +29,9 @@ done
 # icarus, both benches side by side
 # iverilog reports constructs it cannot build with 'sorry' and still exits 0,
 # so any line it prints stops the bench.
-iverilog -g2012 -Wall -o channel.vvp "${rtl[@]}" "$channel_tb" > compile_channel.log 2>&1 \
+iverilog -g2012 -Wall -I "$root/tb" -o channel.vvp "${rtl[@]}" "$channel_tb" > compile_channel.log 2>&1 \
     || fail "iverilog stopped on the channel bench, see $work/compile_channel.log"
-iverilog -g2012 -Wall -o reset.vvp "${rtl[@]}" "$reset_tb" > compile_reset.log 2>&1 \
+iverilog -g2012 -Wall -I "$root/tb" -o reset.vvp "${rtl[@]}" "$reset_tb" > compile_reset.log 2>&1 \
     || fail "iverilog stopped on the reset bench, see $work/compile_reset.log"
 [[ ! -s compile_channel.log && ! -s compile_reset.log ]] || fail "iverilog warned, see $work/compile_*.log"
 
@@ -43,7 +43,7 @@ reset_run=$!
 # verilator, the channel bench again
 # Flops start at ones rather than zeros, so that reset's falling edge reaches
 # the controller's internal reset at power-up, as it does from unknown in Icarus.
-verilator --binary --timing --no-sched-zero-delay --x-initial unique -j 2 --top-module vga_channel_tb \
+verilator --binary --timing --no-sched-zero-delay --x-initial unique -j 2 -I"$root/tb" --top-module vga_channel_tb \
     -Mdir verilator -o channel_tb "${rtl[@]}" "$channel_tb" > verilator_build.log 2>&1 \
     || fail "verilator could not build the channel bench, see $work/verilator_build.log"
 verilator/channel_tb +verilator+rand+reset+1 > verilator_channel.log 2>&1 \

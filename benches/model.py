@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
 MODEL = ROOT / "rtl" / "vga_channel_model.sv"
 TESTBENCH = ROOT / "tb" / "vga_model_ac_tb.sv"
+AC_BENCH = ROOT / "benches" / "ac.sp"
 PARAMETER_FILE = "model_params.svh"
 
 CHANNEL_CELLS = ("vga_bias", "vga_ota", "vga_cmfb", "vga_array", "vga_switch", "vga_feedback")
@@ -188,6 +189,8 @@ def write_spiceinit(header, folder):
 
 def ngspice(folder, name, deck, wanted):
     """Run a deck and return its printed figures; wanted must all be there."""
+    for stale in (folder / f"{name}.log", folder / f"{name}.txt"):
+        stale.unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
@@ -422,37 +425,27 @@ print normal_r fast_r
 
 # transistor channel at 1 mhz, as the ac bench runs it
 
-def channel_deck(head, channel_text, channel_pins, vdd):
-    lanes = []
+def channel_deck(head, channel_text, vdd):
+    # the ac bench's own lane, so that both benches load the channel alike
+    lanes = subcircuits(AC_BENCH.read_text())
+    if "ac_lane" not in lanes:
+        raise BenchError(f"{AC_BENCH.name} defines no ac_lane")
+    lane_pins = lanes["ac_lane"][0]
+    if lane_pins != ["vdd", "en1", "en2", "en4", "outp", "outn"]:
+        raise BenchError(f"ac_lane's pins are not those this bench drives: {' '.join(lane_pins)}")
+    rows = []
     for code in CODES:
         levels = ["vdd" if code >= k else "0" for k in (1, 2, 3)]
-        lanes.append(f"xlane{code} vdd {' '.join(levels)} out{code}p out{code}n lane")
-    pins = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
-            "vcm": "vcm", "ibias": "ibias", "en1": "en1", "en2": "en2", "en4": "en4", "fast": "0"}
-    unknown = [pin for pin in channel_pins if pin not in pins]
-    if unknown:
-        raise BenchError(f"vga_channel has pins this bench does not drive: {' '.join(unknown)}")
+        rows.append(f"xlane{code} vdd {' '.join(levels)} out{code}p out{code}n ac_lane")
     prints = "\n".join(f"let channel{code}_db = vdb(out{code}p, out{code}n)" for code in CODES)
     names = " ".join(f"channel{code}_db" for code in CODES)
     deck = head + f"""{channel_text}
 
 vsupply vdd 0 {vdd}
 
-.subckt lane vdd en1 en2 en4 outp outn
-vsource_cm cm 0 {INPUT_CM}
-vsource_p sp cm dc 0 ac 0.5
-vsource_n sn cm dc 0 ac -0.5
-rsource_p sp inp 500
-rsource_n sn inn 500
-vref ref 0 {VCM}
-rref ref vcm 100
-ibias vdd ibias 20u
-xdut {" ".join(pins[pin] for pin in channel_pins)} vga_channel
-cload_p outp 0 1p
-cload_n outn 0 1p
-.ends
+{lanes["ac_lane"][2]}
 
-{chr(10).join(lanes)}
+{chr(10).join(rows)}
 
 .control
 ac lin 1 {FREQUENCY} {FREQUENCY}
@@ -498,7 +491,7 @@ def main():
     header, netlist, folder, vdd = environment()
     write_spiceinit(header, folder)
     cells, added, library = cell_library(netlist, folder)
-    channel_text, channel_pins, side, opened, open_pins = channel_parts(cells)
+    channel_text, _, side, opened, open_pins = channel_parts(cells)
     head = deck_head("Ladrix model: {}", header, netlist, library)
     if added:
         print(f"from the schematic: {' '.join(added)}")
@@ -520,7 +513,7 @@ def main():
                                  sum_voltage, out_voltage)
     feedback = ngspice(folder, "feedback", deck, wanted)
 
-    deck, wanted = channel_deck(head.format("channel at 1 MHz"), channel_text, channel_pins, vdd)
+    deck, wanted = channel_deck(head.format("channel at 1 MHz"), channel_text, vdd)
     channel = ngspice(folder, "channel", deck, wanted)
     channel_gains = [channel[f"channel{code}_db"] for code in CODES]
 

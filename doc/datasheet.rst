@@ -520,7 +520,7 @@ The model bench (benches/model.py) simulates the blocks at the corner it is give
      - -11.3
      - -16.5
 
-OFFSET is below 0.1 uV at every corner, because the runs have no mismatch. The model reads 0.015 to 0.044 dB high at every code and corner. Two effects that it leaves out account for most of this: the coupling from the output to the connected segments' top plates, which adds to Cf (about 0.02 dB at code 3), and the OTA's input conductance and Rf's distributed loss on the summing node (about 0.01 dB at every code).
+OFFSET is below 0.1 uV at every corner, because the runs have no mismatch. The model reads 0.015 to 0.044 dB high at every code and corner. Two effects that it leaves out account for most of this: the coupling from the output to the connected segments' top plates, which adds to Cf (about 0.02 dB at code 3), and the OTA's input conductance and Rf's distributed loss on the summing node (about 0.01 dB at every code). These shares come from a trial of the model bench at tt with both effects added to the loop equation, which left 0.002 to 0.007 dB. The trial's script was not kept.
 
 Drawn blocks
 ------------
@@ -542,7 +542,7 @@ Drawn blocks
      - 125.2 x 112.2 um
      - 14,047 um2
 
-Each block is drawn by a klayout.db script under layout/ and is clean in the kit's DRC and LVS decks (``signoff run signoff/vga_ota.toml`` and its two siblings). The pictures are rendered from the built GDS by doc/plots/layouts.py.
+The outlines are those of the GDS that ``make layout`` builds. Each block is drawn by a klayout.db script under layout/ and is clean in the kit's DRC and LVS decks (``signoff run signoff/vga_ota.toml`` and its two siblings). The pictures are rendered from the built GDS by doc/plots/layouts.py.
 
 .. image:: plots/vga_ota.png
 

@@ -192,14 +192,14 @@ The locked corners pair slow devices with low supply and worst-case passives, an
 Power-up reset in a two-state simulator
 ---------------------------------------
 
-The channel testbench around the model also runs in Verilator, which starts every flop at zero. The synchroniser's output, the controller's internal reset, was then already low at time 0, so no falling edge reached the asynchronous resets of the code register, the enables and the counter, and fast read 0 under reset until the first clock edge. Icarus shows the same when rst_n is given 0 in its declaration. Hardware is not affected, because the synchroniser's flops start unknown and rst_n clears them. The testbench raises rst_n at time 0 and lowers it at 1 ns, and benches/logic.sh starts Verilator's flops at ones (--x-initial unique and +verilator+rand+reset+1). With zero or random starts the check at 3 ns fails.
+The channel testbench around the model also runs in Verilator, which starts every flop at zero. The synchroniser's output, the controller's internal reset, was then already low at time 0, so no falling edge reached the asynchronous resets of the code register, the enables and the counter, and fast read 0 under reset until the first clock edge. Icarus shows the same when rst_n is given 0 in its declaration. Hardware is not affected, because the synchroniser's flops start unknown and rst_n clears them. The testbench raises rst_n at time 0 and lowers it at 1 ns, and benches/logic.sh starts Verilator's flops at ones (--x-initial unique and +verilator+rand+reset+1). With zero or random starts the check at 3 ns fails in benches/logic.sh.
 
 Start-up term in the model's gain fit
 -------------------------------------
 
-The model testbench starts each code with the summing node's charge at rest, and the tone's first cycles leave a term that decays through Rf times Cf, tens of cycles at 1 MHz. A fit of sine and cosine alone over ten cycles read the gain 0.002 dB off. The fit now takes offset and slope with the sine and cosine.
+The model testbench starts each code with the summing node's charge at rest, and the tone's first cycles leave a term that decays through Rf times Cf, tens of cycles at 1 MHz. A fit of sine and cosine alone over ten cycles read the gain 0.002 dB off (model bench at tt, `signoff sim signoff/ladrix.toml model --corner tt`). The fit now takes offset and slope with the sine and cosine.
 
 Routing tracks of the controller
 --------------------------------
 
-The ihp-sg13g2 platform's track script puts 0.48 um on the horizontal layers and 0.42 um on the vertical ones, the swap of the standard cells' grid, so the router's pin access searches off-grid. With the platform's tracks and its layer adjustment of 0.05, a run of the controller took 80 s in pin access and 116 s in detailed routing. flow/make_tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and flow/fastroute.tcl an adjustment of 0.3, and the same steps took 21 s and 49 s. Both routes ended with no violation. The two changes were made together, so the saving is not split between them.
+The ihp-sg13g2 platform's track script puts 0.48 um on the horizontal layers and 0.42 um on the vertical ones, the swap of the standard cells' grid, so the router's pin access searches off-grid. With the platform's tracks and its layer adjustment of 0.05, a run of benches/flow.sh took 80 s in pin access and 116 s in detailed routing (the flow's own step logs). flow/make_tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and flow/fastroute.tcl an adjustment of 0.3, and the same steps took 21 s and 49 s. Both routes ended with no violation. The two changes were made together, so the saving is not split between them.

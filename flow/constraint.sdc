@@ -13,7 +13,8 @@ set_input_delay -clock clk -max 5.0 $inputs
 set_input_delay -clock clk -min 0.1 $inputs
 
 # outputs
-# en4 drives two units=4 switches in the channel, about 28 fF at tt, so 50 fF
+# en4 drives two units=4 switches in the channel, about 28 fF at tt from an
+# operating-point run of vga_switch that is not kept, so 50 fF
 # leaves room for the route.
 set outputs [get_ports {en1 en2 en4 fast}]
 set_output_delay -clock clk -max 5.0 $outputs

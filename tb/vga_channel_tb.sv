@@ -61,16 +61,7 @@ module vga_channel_tb;
         .vinp(vinp), .vinn(vinn), .vcm(vcm), .voutp(voutp), .voutn(voutn)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
-
-    function automatic logic [2:0] decode(input logic [1:0] code);
-        case (code)
-            2'd0:    return 3'b000;
-            2'd1:    return 3'b001;
-            2'd2:    return 3'b011;
-            default: return 3'b111;
-        endcase
-    endfunction
+    `include "control_stimulus.svh"
 
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
@@ -204,23 +195,6 @@ module vga_channel_tb;
     end
 
     // stimulus
-    // Inputs change on the falling edge and outputs are read 1 ns after the
-    // rising edge, as in the controller's own bench.
-    task automatic apply(input logic [1:0] code, input logic [7:0] cycles);
-        @(negedge clk);
-        gain_code     = code;
-        settle_cycles = cycles;
-    endtask
-
-    task automatic next_edge();
-        @(posedge clk);
-        #1;
-    endtask
-
-    task automatic code_edges();
-        repeat (CODE_EDGES) next_edge();
-    endtask
-
     task automatic hold_length(output int cycles);
         cycles = 0;
         while (fast === 1'b1 && cycles < TIMEOUT) begin

@@ -22,16 +22,7 @@ module vga_control_tb;
         .en1(en1), .en2(en2), .en4(en4), .fast(fast)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
-
-    function automatic logic [2:0] decode(input logic [1:0] code);
-        case (code)
-            2'd0:    return 3'b000;
-            2'd1:    return 3'b001;
-            2'd2:    return 3'b011;
-            default: return 3'b111;
-        endcase
-    endfunction
+    `include "control_stimulus.svh"
 
     task automatic check(input bit condition, input string what);
         if (condition) begin
@@ -46,24 +37,6 @@ module vga_control_tb;
     // for a concatenation.
     task automatic check_known(input string what);
         check((^{en4, en2, en1, fast}) !== 1'bx, {what, ": outputs known"});
-    endtask
-
-    // Inputs change on the falling edge and outputs are read 1 ns after the
-    // rising edge, so gain_code meets the controller as a synchronous input.
-    task automatic apply(input logic [1:0] code, input logic [7:0] cycles);
-        @(negedge clk);
-        gain_code     = code;
-        settle_cycles = cycles;
-    endtask
-
-    task automatic next_edge();
-        @(posedge clk);
-        #1;
-    endtask
-
-    // gain_code is registered once, so the enables follow on the second edge
-    task automatic code_edges();
-        repeat (CODE_EDGES) next_edge();
     endtask
 
     // edges after the current one during which fast stays high
