@@ -14,7 +14,7 @@ rsource_n source_n inn 500
 vref ref 0 0.4
 rref ref vcm 100
 ibias vdd ibias 20u
-xdut vdd 0 inp inn outp outn vcm ibias vdd vdd vdd 0 vga_channel
+xdut vdd 0 inp inn outp outn vcm ibias vdd vdd vdd 0 0 vga_channel
 cload_p outp 0 1p
 cload_n outn 0 1p
 

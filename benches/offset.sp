@@ -14,7 +14,7 @@ ibias vdd ibias 20u
 ven1 en1 0 {vdd*code1}
 ven2 en2 0 {vdd*code2}
 ven4 en4 0 {vdd*code4}
-xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 0 vga_channel
+xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 0 0 vga_channel
 cload_p outp 0 1p
 cload_n outn 0 1p
 

@@ -26,8 +26,8 @@ vgain gain_source 0 {vdd}
 rgain0 gain_source gain0 1k
 rgain1 gain_source gain1 1k
 
-xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast vga_channel
-xcontrol vdd 0 clk rst_n gain0 gain1 en1 en2 en4 fast vga_controller settle=0
+xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast pd vga_channel
+xcontrol vdd 0 clk rst_n vdd gain0 gain1 en1 en2 en4 fast pd vga_controller settle=0
 
 * ngspice default tolerance: the clock edges set the step here, and 1e-4 doubles the run time
 .option reltol=1e-3

@@ -32,8 +32,8 @@ vgain gain_source 0 pwl(0 0 7.0125u 0 7.0135u {vdd} 150.0125u {vdd} 150.0135u 0)
 rgain0 gain_source gain0 1k
 rgain1 gain_source gain1 1k
 
-xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast vga_channel
-xcontrol vdd 0 clk rst_n gain0 gain1 en1 en2 en4 fast vga_controller settle=40
+xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast pd vga_channel
+xcontrol vdd 0 clk rst_n vdd gain0 gain1 en1 en2 en4 fast pd vga_controller settle=40
 
 * ngspice default tolerance: the clock edges set the step here, and 1e-4 doubles the run time
 .option reltol=1e-3

@@ -10,7 +10,7 @@ Ladrix stability: differential and common-mode loop gain broken at the OTA outpu
 * channel with the ota outputs brought out
 * This copy mirrors vga_channel, with the same instances and wire-load estimates, and must follow every
 * change to it. Only the ota output pins differ. They leave on drivep and driven to break the loop there.
-.subckt vga_channel_open vdd vss inp inn outp outn vcm ibias en1 en2 en4 fast drivep driven
+.subckt vga_channel_open vdd vss inp inn outp outn vcm ibias en1 en2 en4 fast pd drivep driven
 
 xbias vdd vss ibias pbias vga_bias
 xota vdd vss sum_p sum_n drivep driven cmfb pbias vga_ota
@@ -53,7 +53,7 @@ cwire_vcm vcm vss 100f
 
 .param code=0 fast_on=0
 
-xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast drivep driven vga_channel_open
+xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast 0 drivep driven vga_channel_open
 
 * bench
 vsupply vdd 0 {vdd}

@@ -25,8 +25,8 @@ rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 10u 0 10.001u {vdd})
 rreset reset_source rst_n 1k
 
-xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast vga_channel
-xcontrol vdd 0 clk rst_n 0 0 en1 en2 en4 fast vga_controller settle=0
+xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast pd vga_channel
+xcontrol vdd 0 clk rst_n vdd 0 0 en1 en2 en4 fast pd vga_controller settle=0
 
 * ngspice default tolerance: the clock edges set the step here, and 1e-4 doubles the run time
 .option reltol=1e-3

@@ -11,7 +11,7 @@ vref ref 0 0.4
 rref ref vcm 100
 * the bench current is drawn from the same supply and counted with it
 ibias vdd ibias 20u
-xdut vdd 0 inp inn outp outn vcm ibias vdd vdd vdd 0 vga_channel
+xdut vdd 0 inp inn outp outn vcm ibias vdd vdd vdd 0 0 vga_channel
 cload_p outp 0 1p
 cload_n outn 0 1p
 

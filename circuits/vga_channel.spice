@@ -1,4 +1,4 @@
-.subckt vga_channel vdd vss inp inn outp outn vcm ibias en1 en2 en4 fast
+.subckt vga_channel vdd vss inp inn outp outn vcm ibias en1 en2 en4 fast pd
 
 xbias vdd vss ibias pbias vga_bias
 xota vdd vss sum_p sum_n outp outn cmfb pbias vga_ota

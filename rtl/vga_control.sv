@@ -5,10 +5,12 @@ module vga_control (
     input  logic       rst_n,
     input  logic [1:0] gain_code,
     input  logic [7:0] settle_cycles,
+    input  logic       enable,
     output logic       en1,
     output logic       en2,
     output logic       en4,
-    output logic       fast
+    output logic       fast,
+    output logic       pd
 );
 
     localparam logic [7:0] POWER_UP_CYCLES = 8'd255;
@@ -59,15 +61,26 @@ module vga_control (
     assign remaining  = (count != 8'd0) ? count - 8'd1 : 8'd0;
     assign count_next = (change && settle_cycles > remaining) ? settle_cycles : remaining;
 
+    // power-down
+    // While enable is low the channel is off and the counter waits at its full
+    // count, so the first edge with enable high starts the same 255-cycle hold
+    // as a reset release. The enables keep following the code throughout.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             {en4, en2, en1} <= 3'b000;
             count           <= POWER_UP_CYCLES;
             fast            <= 1'b1;
+            pd              <= 1'b1;
+        end else if (!enable) begin
+            {en4, en2, en1} <= wanted;
+            count           <= POWER_UP_CYCLES;
+            fast            <= 1'b1;
+            pd              <= 1'b1;
         end else begin
             {en4, en2, en1} <= wanted;
             count           <= count_next;
             fast            <= count_next != 8'd0;
+            pd              <= 1'b0;
         end
     end
 
