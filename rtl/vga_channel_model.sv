@@ -29,6 +29,7 @@ module vga_channel_model #(
     input  logic en2,
     input  logic en4,
     input  logic fast,
+    input  logic pd,
     input  real  vinp,
     input  real  vinn,
     input  real  vcm,
@@ -130,16 +131,25 @@ module vga_channel_model #(
             // Rf, and Rfast while fast is high, carry the charge to rest
             // with the time constant R CF
             begin
-                real resistance;
+                real resistance, settled;
                 resistance = (fast === 1'b1) ? RF * RFAST / (RF + RFAST) : RF;
-                charge += (rest_charge(connected, vin) - charge) * (1.0 - $exp(-STEP / (resistance * CF)));
+                settled    = (pd === 1'b1) ? connected * (0.0 - vin) : rest_charge(connected, vin);
+                charge += (settled - charge) * (1.0 - $exp(-STEP / (resistance * CF)));
             end
 
-            // ideal amplifier: the output balances the charge on the summing node
-            ideal = VSUM + (connected * (VSUM - vin) + CP * VSUM - charge) / CF;
+            // In power-down the clamps hold both outputs on vcm and the OTA
+            // carries no offset, so the summing nodes follow the outputs.
+            if (pd === 1'b1) begin
+                state1 = 0.0;
+                state2 = 0.0;
+                vout   = 0.0;
+            end else begin
+                // ideal amplifier: the output balances the charge on the summing node
+                ideal = VSUM + (connected * (VSUM - vin) + CP * VSUM - charge) / CF;
 
-            // finite loop gain and bandwidth
-            vout  = -lowpass(ideal);
+                // finite loop gain and bandwidth
+                vout = -lowpass(ideal);
+            end
             voutp = vcm + CM_ERROR + 0.5 * vout;
             voutn = vcm + CM_ERROR - 0.5 * vout;
         end
