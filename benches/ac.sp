@@ -67,5 +67,20 @@ foreach code 0 1 2 3
   let gain = g{$code}
   echo gain_db = $&gain
 end
+
+* high-pass peak and in-band flatness
+* The peak is the largest gain below 1 mhz over the 1 mhz gain, and reads zero when
+* the 1 mhz point itself is highest. Flatness is the spread of the gain from the
+* lowest to the highest 802.11a subcarrier.
+foreach code 0 1 2 3
+  meas ac top{$code} max gain{$code} from=1e3 to=1e6
+  meas ac band_top{$code} max gain{$code} from=312.5e3 to=8.125e6
+  meas ac band_bottom{$code} min gain{$code} from=312.5e3 to=8.125e6
+  let peak = top{$code} - g{$code}
+  let peak = (peak + abs(peak)) / 2
+  let flatness = band_top{$code} - band_bottom{$code}
+  echo peak_db = $&peak
+  echo flatness_db = $&flatness
+end
 .endc
 .end

@@ -7,6 +7,8 @@ import measure
 
 FREQUENCY = 1e6
 SKIP = 2e-6
+TARGET_VPP = 0.8
+TOLERANCE = 0.02
 
 
 def main(arguments):
@@ -16,8 +18,14 @@ def main(arguments):
     output = table["out"] if "out" in table else measure.difference(table, "outp", "outn")
 
     # whole cycles after the start from the operating point
-    print(f"hd3_dbc = {measure.harmonic_dbc(time, output, FREQUENCY, 3, skip=SKIP):.3f}")
-    print(f"output_vpp = {2 * measure.fundamental_amplitude(time, output, FREQUENCY, skip=SKIP):.4f}")
+    hd3 = measure.harmonic_dbc(time, output, FREQUENCY, 3, skip=SKIP)
+    vpp = 2 * measure.fundamental_amplitude(time, output, FREQUENCY, skip=SKIP)
+
+    # HD3 grows with the square of the amplitude, so a figure at the wrong level is refused
+    if abs(vpp / TARGET_VPP - 1) > TOLERANCE:
+        raise ValueError(f"output is {vpp:.4f} Vpp, more than {TOLERANCE:.0%} from {TARGET_VPP} Vpp")
+    print(f"hd3_dbc = {hd3:.3f}")
+    print(f"output_vpp = {vpp:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,10 @@ xrf5 rf4 rf5 vss rhigh w=0.5u l=850u
 xrf6 rf5 rf6 vss rhigh w=0.5u l=850u
 xrf7 rf6 rf7 vss rhigh w=0.5u l=850u
 xrf8 rf7 out vss rhigh w=0.5u l=850u
+* 0.14 pf from a quarter of the way along rf to the output cancels the lag of rf's body
+* capacitance, which made the response peak 1.3 to 1.5 db above the 1 mhz gain near the corner.
+* a larger cap or a tap nearer the middle lifts the gain around 1 mhz and costs in-band flatness.
+xtap rf2 out cap_cmim w=9.5u l=9.5u
 
 * switch at the summing-node end, where it sees 0.4 v and needs no pmos
 * about 2 kohm is lost in rfast, and it tunnels into sum only while the branch is closed

@@ -203,3 +203,32 @@ Routing tracks of the controller
 --------------------------------
 
 The ihp-sg13g2 platform's track script puts 0.48 um on the horizontal layers and 0.42 um on the vertical ones, the swap of the standard cells' grid, so the router's pin access searches off-grid. With the platform's tracks and its layer adjustment of 0.05, a run of benches/flow.sh took 80 s in pin access and 116 s in detailed routing (the flow's own step logs). flow/make_tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and flow/fastroute.tcl an adjustment of 0.3, and the same steps took 21 s and 49 s. Both routes ended with no violation. The two changes were made together, so the saving is not split between them.
+
+High-pass peak from Rf's body capacitance
+-----------------------------------------
+
+The response peaked 1.25 to 1.50 dB above the 1 MHz gain between 33 and 89 kHz, at every code and corner (ac bench, `signoff sim signoff/ladrix.toml ac --corner tt,slow_cold,slow_hot,fast_hot`, extracted blocks). The kit's rhigh model puts half of each piece's body capacitance, about 0.65 pF a side in all, at its two ends. Near the corner the current that Rf carries to the summing node then lags, and to first order the line acts as Rf in parallel with a negative capacitance of about a sixth of its body capacitance, which lowers the effective Cf. A half circuit with an ideal amplifier and the kit's rhigh at tt peaked 1.36 dB, so the OTA has no part in it.
+
+A capacitor from a tap of Rf to the output returns a current that leads, and cancels the lag. Its effect on the summing node falls with the square of the tap's distance from the output, and the rest of Rf between the tap and the summing node blocks it in band. Three placements were tried in the channel, each with the four-corner ac bench as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap and capacitor
+     - Peak, worst
+     - Flatness, worst
+     - Outcome
+   * - 3/8 along Rf, 0.2 pF (11.5 um square)
+     - 0.09 dB
+     - 1.034 dB at slow_hot, code 3
+     - refused: the cancellation lifts the gain by about 0.1 dB around 1 MHz, which adds to the OTA's roll-off at 8.125 MHz
+   * - 3/8 along Rf, 0.14 pF (9.5 um square)
+     - 0.36 dB at fast_hot
+     - 0.999 dB at slow_hot, code 3
+     - refused: no margin on flatness
+   * - 1/4 along Rf, 0.14 pF (9.5 um square)
+     - 0.09 dB at fast_hot
+     - 0.955 dB at slow_hot, code 3
+     - kept
+
+Other taps and sizes were run at slow_hot and fast_hot only: 1/4 with 7.5 and 8.5 um squares left 0.59 and 0.35 dB of peak at fast_hot, 1/8 with 6 and 7 um squares 0.97 and 0.75 dB, and the middle with 11.5 and 13.5 um squares 0.40 and 0.19 dB with 1.07 and 1.11 dB of flatness at slow_hot. The kept capacitor raises the normal-mode corner by about 12 %, to 24.3 kHz at fast_hot, and the input-referred noise at fast_hot from 31.5 uVrms (the CI run on f9c8e85) to 31.9 uVrms (`signoff sim signoff/ladrix.toml noise function --corner fast_hot,slow_hot`). The gain steps, the function row (0.147 dB at fast_hot, same run), and start-up (0.72 us), recovery (1.83 us) and the common-mode step (0.116 dB) at slow_cold (`signoff sim signoff/ladrix.toml startup recovery cm_step --corner slow_cold`) stayed met. Flatness at slow_hot, code 3, is set by the OTA's roll-off (about 0.9 dB of it at 8.125 MHz) and was 0.931 dB before the change.

@@ -367,6 +367,17 @@ def test_hd3_post_reads_the_difference(tmp_path):
     assert values["output_vpp"] == pytest.approx([0.8], rel=1e-3)
 
 
+@pytest.mark.parametrize("amplitude", [0.39, 0.2, 0.41, 0.8])
+def test_hd3_post_refuses_an_output_off_its_amplitude(tmp_path, amplitude):
+    time = uneven_time(12e-6, steps=20000)
+    phase = 2 * math.pi * F * time
+    out = amplitude * np.sin(phase) + 0.4e-3 * np.sin(3 * phase)
+    write_table(tmp_path / "hd3.txt", ["time", "out"], [time, out])
+    done = run_post("hd3_post.py", tmp_path, "hd3.txt")
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+
+
 def test_hd3_post_fails_on_garbled_data(tmp_path):
     (tmp_path / "hd3.txt").write_text("time out\n0 0\n1e-6 x\n")
     assert run_post("hd3_post.py", tmp_path, "hd3.txt").returncode != 0
