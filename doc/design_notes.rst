@@ -232,3 +232,8 @@ A capacitor from a tap of Rf to the output returns a current that leads, and can
      - kept
 
 Other taps and sizes were run at slow_hot and fast_hot only: 1/4 with 7.5 and 8.5 um squares left 0.59 and 0.35 dB of peak at fast_hot, 1/8 with 6 and 7 um squares 0.97 and 0.75 dB, and the middle with 11.5 and 13.5 um squares 0.40 and 0.19 dB with 1.07 and 1.11 dB of flatness at slow_hot. The kept capacitor raises the normal-mode corner by about 12 %, to 24.3 kHz at fast_hot, and the input-referred noise at fast_hot from 31.5 uVrms (the CI run on f9c8e85) to 31.9 uVrms (`signoff sim signoff/ladrix.toml noise function --corner fast_hot,slow_hot`). The gain steps, the function row (0.147 dB at fast_hot, same run), and start-up (0.72 us), recovery (1.83 us) and the common-mode step (0.116 dB) at slow_cold (`signoff sim signoff/ladrix.toml startup recovery cm_step --corner slow_cold`) stayed met. Flatness at slow_hot, code 3, is set by the OTA's roll-off (about 0.9 dB of it at 8.125 MHz) and was 0.931 dB before the change.
+
+Settle figure against the simulator's tolerance
+-----------------------------------------------
+
+The decks with the controller run at ngspice's default reltol of 1e-3 (see the run time of the controller benches), and the settle figure is under 1 mV against a 2 mV limit on outputs near 0.4 V. The worst of the settle bench's ten samples at fast_hot (`signoff sim signoff/ladrix.toml settle --corner fast_hot` at commit fff1cda, sample 6) was rerun from its own deck with reltol of 1e-4. The error 2 us after the change to code 3 was 0.736 mV at 1e-3 and 0.737 mV at 1e-4, and after the change back to code 0 0.115 and 0.116 mV. The code-3 reference moved by 0.0025 and 0.0024 mV over its last 20 us. The tolerance therefore moves the figure by about 1 uV, and the decks keep 1e-3. The rerun took 2.7 minutes.
