@@ -31,6 +31,8 @@ module vga_channel_tb;
     localparam real TRACK_ERROR = 0.1e-3;
     localparam real TRACK_FRACTION = 0.15;
     localparam real COMMON_MODE_ERROR = 1e-6;
+    localparam real CLAMP_ERROR = 1e-12;
+    localparam int  WAKE_CYCLES = 3;
 
     localparam real WATCHDOG_NS = 1e6;
 
@@ -38,7 +40,8 @@ module vga_channel_tb;
     logic       rst_n;
     logic [1:0] gain_code = 2'd3;
     logic [7:0] settle_cycles = 8'd0;
-    logic       en1, en2, en4, fast;
+    logic       enable = 1'b1;
+    logic       en1, en2, en4, fast, pd;
 
     real vinp = VIN_COMMON + 0.5 * VIN;
     real vinn = VIN_COMMON - 0.5 * VIN;
@@ -49,15 +52,15 @@ module vga_channel_tb;
     int failures = 0;
 
     vga_control dut (
-        .clk(clk), .rst_n(rst_n), .gain_code(gain_code), .settle_cycles(settle_cycles),
-        .en1(en1), .en2(en2), .en4(en4), .fast(fast)
+        .clk(clk), .rst_n(rst_n), .gain_code(gain_code), .settle_cycles(settle_cycles), .enable(enable),
+        .en1(en1), .en2(en2), .en4(en4), .fast(fast), .pd(pd)
     );
 
     vga_channel_model #(
         .C1A(UNIT), .C1B(UNIT), .C2(2.0 * UNIT), .C4(4.0 * UNIT), .CF(UNIT), .CP(CP),
         .A0(A0), .RF(RF), .RFAST(RFAST), .OFFSET(OFFSET)
     ) model (
-        .en1(en1), .en2(en2), .en4(en4), .fast(fast),
+        .en1(en1), .en2(en2), .en4(en4), .fast(fast), .pd(pd),
         .vinp(vinp), .vinn(vinn), .vcm(vcm), .voutp(voutp), .voutn(voutn)
     );
 
@@ -71,17 +74,21 @@ module vga_channel_tb;
         checks++;
         if (!condition) begin
             failures++;
-            $display("FAIL at %0.3f ns: %s (en4 en2 en1 %b%b%b, fast %b)", $realtime, what, en4, en2, en1, fast);
+            $display("FAIL at %0.3f ns: %s (en4 en2 en1 %b%b%b, fast %b, pd %b)", $realtime, what, en4, en2, en1,
+                     fast, pd);
         end
     endtask
 
     // expected output
     // Connecting a segment steps the output by its units times the offset, and the
     // step decays through Rf, or Rf and Rfast while fast is high. Parking one moves
-    // no charge onto the summing node.
+    // no charge onto the summing node. While pd is high the summing nodes follow
+    // the clamped outputs to vcm, so the steps move towards the offset across the
+    // connected array, Cp and Cf, which the output shows on waking.
     real        residual = VIN;
     realtime    residual_time = 0.0;
     logic       residual_fast = 1'b0;
+    logic       residual_pd = 1'b0;
     logic [2:0] residual_enables = 3'b000;
     realtime    step_time = 0.0;
     realtime    hold_start = 0.0;
@@ -105,7 +112,9 @@ module vga_channel_tb;
     endfunction
 
     function automatic real residual_now();
-        return residual * $exp(-($realtime - residual_time) * 1e-9 / time_constant(residual_fast));
+        real target;
+        target = residual_pd ? (1 + units(residual_enables) + CP / UNIT) * OFFSET : 0.0;
+        return target + (residual - target) * $exp(-($realtime - residual_time) * 1e-9 / time_constant(residual_fast));
     endfunction
 
     function automatic real differential();
@@ -126,7 +135,7 @@ module vga_channel_tb;
 
     // One process tracks the steps and judges the output when fast falls, so
     // that a step on the same edge is always counted first.
-    always @(en1, en2, en4, fast) begin
+    always @(en1, en2, en4, fast, pd) begin
         logic [2:0] enables;
         int         added;
         enables       = connected();
@@ -138,8 +147,12 @@ module vga_channel_tb;
             step_time = $realtime;
         end
         if (fast === 1'b1 && !residual_fast) hold_start = $realtime;
+        if (pd !== 1'b1 && residual_pd) begin
+            hold_start = $realtime;
+            step_time  = $realtime;
+        end
 
-        if (fast === 1'b0 && residual_fast && rst_n === 1'b1) begin
+        if (fast === 1'b0 && residual_fast && rst_n === 1'b1 && pd === 1'b0) begin
             if ($realtime - step_time >= PERIOD)
                 check_output($sformatf("fast falls %0.0f ns after the last step", $realtime - step_time));
             if ($realtime - hold_start >= SETTLED_CYCLES * PERIOD && $realtime - step_time >= SETTLED_CYCLES * PERIOD)
@@ -149,18 +162,28 @@ module vga_channel_tb;
         end
 
         residual_fast    = fast === 1'b1;
+        residual_pd      = pd === 1'b1;
         residual_enables = enables;
     end
 
+    // The output carries the offset across the whole summing node as the clamps
+    // let go, and is judged once the loop has taken it up.
+    always @(negedge pd) begin
+        #(WAKE_CYCLES * PERIOD);
+        if (pd === 1'b0 && rst_n === 1'b1 && $realtime - step_time >= WAKE_CYCLES * PERIOD)
+            check_output($sformatf("%0d cycles after waking", WAKE_CYCLES));
+    end
+
     // reference controller
-    // It keeps the edge on which fast must fall: reset puts it 255 edges after
-    // the synchroniser releases, and each change moves it settle_cycles edges on
-    // if that is later.
+    // It keeps the edge on which fast must fall: reset and power-down put it 255
+    // edges after the last edge that sees them, and each change moves it
+    // settle_cycles edges on if that is later.
     int         edge_count = 0;
     int         released_edges = 0;
     int         hold_end = 0;
     logic [1:0] code_reference = 2'd0;
     logic [2:0] enables_reference = 3'b000;
+    logic       pd_reference = 1'b1;
 
     always @(negedge rst_n) released_edges = 0;
 
@@ -174,24 +197,36 @@ module vga_channel_tb;
             code_reference    = 2'd0;
             enables_reference = 3'b000;
             hold_end          = edge_count + POWER_UP_CYCLES;
+            pd_reference      = 1'b1;
+        end else if (enable !== 1'b1) begin
+            enables_reference = decode(code_reference);
+            code_reference    = gain_code;
+            hold_end          = edge_count + POWER_UP_CYCLES;
+            pd_reference      = 1'b1;
         end else begin
             wanted = decode(code_reference);
             if (wanted != enables_reference && edge_count + int'(settle_cycles) > hold_end)
                 hold_end = edge_count + int'(settle_cycles);
             enables_reference = wanted;
             code_reference    = gain_code;
+            pd_reference      = 1'b0;
         end
 
         #1;
         if (rst_n !== 1'b1) begin
-            check({en4, en2, en1} === 3'b000 && fast === 1'b1, "reference: reset parks every segment and holds fast");
+            check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1,
+                  "reference: reset parks every segment, holds fast and powers down");
         end else begin
             check({en4, en2, en1} === enables_reference,
                   $sformatf("reference: enables %b expected", enables_reference));
             check(fast === (edge_count < hold_end),
                   $sformatf("reference: fast %b expected, hold ends on edge %0d, this is edge %0d",
                             edge_count < hold_end, hold_end, edge_count));
+            check(pd === pd_reference, $sformatf("reference: pd %b expected", pd_reference));
         end
+        if (pd_reference)
+            check(magnitude(voutp - VCM) <= CLAMP_ERROR && magnitude(voutn - VCM) <= CLAMP_ERROR,
+                  $sformatf("powered down: outputs %.6f and %.6f V, expected vcm", voutp, voutn));
     end
 
     // stimulus
@@ -276,7 +311,33 @@ module vga_channel_tb;
     endtask
 
     task automatic check_reset(input string what);
-        check({en4, en2, en1} === 3'b000 && fast === 1'b1, {what, ": every segment parked and fast high"});
+        check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1,
+              {what, ": every segment parked, fast and pd high"});
+    endtask
+
+    task automatic check_down(input string what);
+        check(pd === 1'b1 && fast === 1'b1, {what, ": pd and fast high"});
+    endtask
+
+    // Enable rises just before or just after an edge, and the wake-up hold runs
+    // from the first edge that sees it.
+    task automatic enable_near_edge(input bit early, input string what);
+        int measured;
+        @(posedge clk);
+        if (early) #(PERIOD - 0.1);
+        else       #0.1;
+        enable = 1'b1;
+        hold_length(measured);
+        check(measured == POWER_UP_CYCLES, $sformatf("%s: fast falls %0d edges later, expected %0d",
+                                                     what, measured, POWER_UP_CYCLES));
+    endtask
+
+    // the wake-up hold is the power-up hold without the synchroniser
+    task automatic wake(input string what);
+        int edges;
+        wake_and_count(edges);
+        check(edges == POWER_UP_CYCLES,
+              $sformatf("%s: fast falls %0d edges after enable rises, expected %0d", what, edges, POWER_UP_CYCLES));
     endtask
 
     task automatic check_power_up_hold(input int edges, input string what);
@@ -425,6 +486,175 @@ module vga_channel_tb;
         end while (fast === 1'b1 && edges < TIMEOUT);
         check_power_up_hold(edges, "after a 2 ns reset pulse");
         check({en4, en2, en1} === 3'b001, "code 1 after a 2 ns reset pulse");
+
+        // power-down from a steady code
+        step(2'd2, 8'd0, 0, "code 1 to 2 before a power-down");
+        set_enable(1'b0);
+        next_edge();
+        check_down("enable low at code 2");
+        check({en4, en2, en1} === 3'b011, "enable low: the enables keep their code");
+        repeat (20) next_edge();
+        wake("after 20 cycles down at code 2");
+
+        // the wake-up hold whatever settle_cycles holds
+        foreach (counts[n]) begin
+            for (int code = 0; code < 4; code++) begin
+                apply(2'(code), 8'(counts[n]));
+                code_edges();
+                set_enable(1'b0);
+                repeat (12) next_edge();
+                wake($sformatf("code %0d, settle_cycles %0d", code, counts[n]));
+            end
+        end
+
+        // enable low during a hold
+        apply(2'd0, 8'd40);
+        code_edges();
+        repeat (10) next_edge();
+        set_enable(1'b0);
+        next_edge();
+        check_down("enable low during a hold");
+        repeat (30) next_edge();
+        wake("enable low during a hold");
+
+        apply(2'd3, 8'd255);
+        code_edges();
+        repeat (100) next_edge();
+        set_enable(1'b0);
+        next_edge();
+        check_down("enable low during a long hold");
+        apply(2'd3, 8'd40);
+        wake("enable low during a long hold");
+
+        set_enable(1'b0);
+        repeat (5) next_edge();
+        wake("enable low during the wake-up hold");
+
+        // code changes while powered down
+        set_enable(1'b0);
+        for (int i = 1; i < $size(walk); i++) begin
+            apply(2'(walk[i]), 8'(counts[i % 4]));
+            code_edges();
+            check({en4, en2, en1} === decode(2'(walk[i])),
+                  $sformatf("powered down: enables follow code %0d", walk[i]));
+            check_down($sformatf("powered down at code %0d", walk[i]));
+        end
+        wake("after code changes while powered down");
+
+        // A code that reaches the register on the last edge down changes the
+        // enables on the waking edge. That change holds settle_cycles after it,
+        // which outlasts the wake-up hold only at 255.
+        foreach (counts[n]) begin
+            set_enable(1'b0);
+            repeat (5) next_edge();
+            @(negedge clk);
+            gain_code     = gain_code + 2'd1;
+            settle_cycles = 8'(counts[n]);
+            begin
+                int edges;
+                int expected;
+                wake_and_count(edges);
+                expected = counts[n] >= POWER_UP_CYCLES ? counts[n] + 1 : POWER_UP_CYCLES;
+                check(edges == expected,
+                      $sformatf("a change on the waking edge, settle_cycles %0d: %0d edges, expected %0d",
+                                counts[n], edges, expected));
+            end
+        end
+
+        // enable toggled on successive edges
+        apply(2'd1, 8'd40);
+        code_edges();
+        for (int n = 0; n < 9; n++) begin
+            set_enable(n % 2 == 1);
+            next_edge();
+            check(pd === (n % 2 == 0) && fast === 1'b1,
+                  $sformatf("enable toggled, edge %0d: pd follows enable, fast high", n));
+        end
+        wake("after enable toggled on successive edges");
+
+        for (int n = 0; n < 7; n++) begin
+            set_enable(n % 2 == 1);
+            if (n == 3) gain_code = 2'd2;
+            next_edge();
+        end
+        wake("after enable toggled with a code change");
+        check({en4, en2, en1} === 3'b011, "code 2 after the toggles");
+
+        // enable close to the clock edge
+        @(posedge clk);
+        #(PERIOD - 0.1);
+        enable = 1'b0;
+        next_edge();
+        check_down("enable falls just before an edge");
+        enable_near_edge(1'b1, "enable rises just before an edge");
+
+        @(posedge clk);
+        #0.1;
+        enable = 1'b0;
+        #(PERIOD - 0.2);
+        check(pd === 1'b0, "enable falls just after an edge: up until the next edge");
+        next_edge();
+        check_down("enable falls just after an edge");
+        enable_near_edge(1'b0, "enable rises just after an edge");
+
+        // reset and enable low together, reset released first
+        apply(2'd1, 8'd10);
+        code_edges();
+        repeat (3) next_edge();
+        #5;
+        rst_n  = 1'b0;
+        enable = 1'b0;
+        #1;
+        check_reset("reset and enable low together");
+        apply(2'd3, 8'd10);
+        repeat (3) next_edge();
+        check_reset("a code change in reset and power-down");
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (SYNC_EDGES + CODE_EDGES + 10) next_edge();
+        check_down("reset released with enable low");
+        check({en4, en2, en1} === 3'b111, "reset released with enable low: the enables follow the code");
+        wake("enable after the reset release");
+
+        // enable released first
+        @(negedge clk);
+        rst_n  = 1'b0;
+        enable = 1'b0;
+        repeat (3) next_edge();
+        set_enable(1'b1);
+        repeat (3) next_edge();
+        check_reset("enable high while reset is held");
+        release_and_count(PERIOD / 2, edges);
+        check_power_up_hold(edges, "enable released before reset");
+
+        // both released together
+        @(negedge clk);
+        rst_n  = 1'b0;
+        enable = 1'b0;
+        repeat (3) next_edge();
+        @(negedge clk);
+        enable = 1'b1;
+        rst_n  = 1'b1;
+        edges = 0;
+        do begin
+            next_edge();
+            edges++;
+        end while (fast === 1'b1 && edges < TIMEOUT);
+        check_power_up_hold(edges, "reset and enable released together");
+
+        // reset during power-down
+        set_enable(1'b0);
+        repeat (4) next_edge();
+        #3;
+        rst_n = 1'b0;
+        #1;
+        check_reset("reset during power-down");
+        repeat (3) next_edge();
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (SYNC_EDGES + 3) next_edge();
+        check_down("reset released during power-down");
+        wake("after a reset during power-down");
 
         // after the reference's last check
         @(negedge clk);

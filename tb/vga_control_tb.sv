@@ -12,14 +12,15 @@ module vga_control_tb;
     logic       rst_n;
     logic [1:0] gain_code = 2'd3;
     logic [7:0] settle_cycles = 8'd0;
-    logic       en1, en2, en4, fast;
+    logic       enable = 1'b1;
+    logic       en1, en2, en4, fast, pd;
 
     int passed = 0;
     int failed = 0;
 
     vga_control dut (
-        .clk(clk), .rst_n(rst_n), .gain_code(gain_code), .settle_cycles(settle_cycles),
-        .en1(en1), .en2(en2), .en4(en4), .fast(fast)
+        .clk(clk), .rst_n(rst_n), .gain_code(gain_code), .settle_cycles(settle_cycles), .enable(enable),
+        .en1(en1), .en2(en2), .en4(en4), .fast(fast), .pd(pd)
     );
 
     `include "control_stimulus.svh"
@@ -29,14 +30,15 @@ module vga_control_tb;
             passed++;
         end else begin
             failed++;
-            $display("FAIL at %0d ns: %s (en4 en2 en1 = %b%b%b, fast = %b)", $time, what, en4, en2, en1, fast);
+            $display("FAIL at %0d ns: %s (en4 en2 en1 = %b%b%b, fast = %b, pd = %b)", $time, what, en4, en2, en1,
+                     fast, pd);
         end
     endtask
 
     // Reduction xor in place of $isunknown, which Icarus 13 evaluates wrongly
     // for a concatenation.
     task automatic check_known(input string what);
-        check((^{en4, en2, en1, fast}) !== 1'bx, {what, ": outputs known"});
+        check((^{en4, en2, en1, fast, pd}) !== 1'bx, {what, ": outputs known"});
     endtask
 
     // edges after the current one during which fast stays high
@@ -88,11 +90,18 @@ module vga_control_tb;
             next_edge();
             edges++;
             check_known("after reset release");
+            check(pd === (edges <= SYNC_EDGES), $sformatf("pd %b %0d edges after reset release", pd, edges));
         end while (fast === 1'b1 && edges < TIMEOUT);
+    endtask
+
+    task automatic check_wake(input int edges, input string what);
+        check(edges == POWER_UP_CYCLES,
+              $sformatf("%s: fast falls %0d edges after enable rises, expected %0d", what, edges, POWER_UP_CYCLES));
     endtask
 
     int edges;
     int measured;
+    int wake_counts [4] = '{0, 1, 40, 255};
 
     initial begin
         // reset from power-up
@@ -101,9 +110,10 @@ module vga_control_tb;
         rst_n = 1'b0;
         #3;
         check_known("reset asserted at power-up");
-        check({en4, en2, en1} === 3'b000 && fast === 1'b1, "reset parks every segment and holds fast");
+        check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1,
+              "reset parks every segment, holds fast and powers down");
         repeat (5) next_edge();
-        check({en4, en2, en1} === 3'b000 && fast === 1'b1, "reset ignores gain_code");
+        check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1, "reset ignores gain_code");
 
         // power-up hold with code 3 and a zero count at release
         fork
@@ -181,13 +191,70 @@ module vga_control_tb;
         change_near_edge(2'd1, 8'd1, 1'b1, "code 1 just before an edge, one cycle");
         change_near_edge(2'd2, 8'd1, 1'b0, "code 2 just after an edge, one cycle");
 
+        // power-down from a steady code
+        apply(2'd2, 8'd0);
+        code_edges();
+        set_enable(1'b0);
+        next_edge();
+        check(pd === 1'b1 && fast === 1'b1, "enable low: pd and fast high on the first edge");
+        check({en4, en2, en1} === 3'b011, "enable low: the enables keep their code");
+
+        // the enables follow the code while powered down
+        for (int code = 0; code < 4; code++) begin
+            apply(2'(code), 8'd40);
+            code_edges();
+            check({en4, en2, en1} === decode(2'(code)), $sformatf("powered down: enables follow code %0d", code));
+            check(pd === 1'b1 && fast === 1'b1, $sformatf("powered down: pd and fast high at code %0d", code));
+        end
+
+        // wake-up hold whatever settle_cycles holds, after a code change while down
+        foreach (wake_counts[n]) begin
+            apply(2'(n), 8'(wake_counts[n]));
+            repeat (5) next_edge();
+            check_known("powered down");
+            wake_and_count(edges);
+            check_wake(edges, $sformatf("wake-up to code %0d with settle_cycles %0d", n, wake_counts[n]));
+            check({en4, en2, en1} === decode(2'(n)), $sformatf("code %0d after the wake-up", n));
+            if (n < 3) set_enable(1'b0);
+        end
+
+        // enable low during a hold
+        apply(2'd1, 8'd40);
+        code_edges();
+        repeat (10) next_edge();
+        check(fast === 1'b1, "a hold runs before the power-down");
+        set_enable(1'b0);
+        next_edge();
+        check(pd === 1'b1 && fast === 1'b1, "enable low during a hold: pd and fast high");
+        repeat (3) next_edge();
+        wake_and_count(edges);
+        check_wake(edges, "after enable low during a hold");
+
+        // one cycle down
+        set_enable(1'b0);
+        next_edge();
+        check(pd === 1'b1 && fast === 1'b1, "one cycle down: pd and fast high");
+        wake_and_count(edges);
+        check_wake(edges, "after one cycle down");
+
+        // enable toggled on successive edges
+        for (int n = 0; n < 7; n++) begin
+            set_enable(n % 2 == 1);
+            next_edge();
+            check(pd === (n % 2 == 0) && fast === 1'b1,
+                  $sformatf("toggled enable, edge %0d: pd follows, fast high", n));
+        end
+        wake_and_count(edges);
+        check_wake(edges, "after enable toggled on successive edges");
+        check({en4, en2, en1} === 3'b001, "code 1 after the toggles");
+
         // asynchronous reset between edges
         apply(2'd2, 8'd0);
         next_edge();
         #5;
         rst_n = 1'b0;
         #1;
-        check({en4, en2, en1} === 3'b000 && fast === 1'b1, "reset asserts without a clock edge");
+        check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1, "reset asserts without a clock edge");
         check_known("reset asserted during operation");
 
         // power-up hold ignores the programmed count
@@ -198,6 +265,37 @@ module vga_control_tb;
         check(edges == SYNC_EDGES + POWER_UP_CYCLES,
               $sformatf("with settle_cycles 10, fast falls %0d edges after release, expected %0d", edges, SYNC_EDGES + POWER_UP_CYCLES));
         check({en4, en2, en1} === 3'b000, "code 0 after reset");
+
+        // reset and enable low together, reset released first
+        apply(2'd2, 8'd10);
+        code_edges();
+        @(negedge clk);
+        rst_n  = 1'b0;
+        enable = 1'b0;
+        #1;
+        check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1, "reset and enable low together");
+        repeat (3) next_edge();
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (SYNC_EDGES + CODE_EDGES + 3) next_edge();
+        check(pd === 1'b1 && fast === 1'b1, "reset released with enable low: still powered down");
+        check({en4, en2, en1} === 3'b011, "reset released with enable low: the enables follow the code");
+        wake_and_count(edges);
+        check_wake(edges, "enable after the reset release");
+
+        // enable first
+        @(negedge clk);
+        rst_n  = 1'b0;
+        enable = 1'b0;
+        repeat (3) next_edge();
+        set_enable(1'b1);
+        repeat (3) next_edge();
+        check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1, "enable high during reset: still reset");
+        release_and_count(edges);
+        check(edges == SYNC_EDGES + POWER_UP_CYCLES,
+              $sformatf("enable before the release: fast falls %0d edges after release, expected %0d",
+                        edges, SYNC_EDGES + POWER_UP_CYCLES));
+        check({en4, en2, en1} === 3'b011, "code 2 after the release");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "vga_control_tb failed");
