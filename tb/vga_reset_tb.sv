@@ -10,7 +10,8 @@ module vga_reset_tb;
     logic       rst_n;
     logic [1:0] gain_code;
     logic [7:0] settle_cycles;
-    logic       en1, en2, en4, fast;
+    logic       enable;
+    logic       en1, en2, en4, fast, pd;
 
     real vinp = 0.61;
     real vinn = 0.59;
@@ -24,12 +25,12 @@ module vga_reset_tb;
     integer seed = 1;
 
     vga_control dut (
-        .clk(clk), .rst_n(rst_n), .gain_code(gain_code), .settle_cycles(settle_cycles),
-        .en1(en1), .en2(en2), .en4(en4), .fast(fast)
+        .clk(clk), .rst_n(rst_n), .gain_code(gain_code), .settle_cycles(settle_cycles), .enable(enable),
+        .en1(en1), .en2(en2), .en4(en4), .fast(fast), .pd(pd)
     );
 
     vga_channel_model #(.OFFSET(10e-3)) model (
-        .en1(en1), .en2(en2), .en4(en4), .fast(fast),
+        .en1(en1), .en2(en2), .en4(en4), .fast(fast), .pd(pd),
         .vinp(vinp), .vinn(vinn), .vcm(vcm), .voutp(voutp), .voutn(voutn)
     );
 
@@ -65,6 +66,7 @@ module vga_reset_tb;
         report(unknown_bit(en2), "en2");
         report(unknown_bit(en4), "en4");
         report(unknown_bit(fast), "fast");
+        report(unknown_bit(pd), "pd");
         report(unknown_real(voutp), "voutp");
         report(unknown_real(voutn), "voutn");
     endtask
@@ -105,6 +107,7 @@ module vga_reset_tb;
         #38;
         gain_code     = 2'd0;
         settle_cycles = 8'd40;
+        enable        = 1'b1;
         edges(4);
         @(negedge clk);
         rst_n = 1'b1;
@@ -163,16 +166,48 @@ module vga_reset_tb;
         phase = "after a 1 ns reset pulse";
         edges(AFTER_RELEASE);
 
-        // random times, codes and counts
+        // power-down, with a reset inside it
+        @(negedge clk);
+        enable = 1'b0;
+        phase  = "powered down";
+        edges(20);
+        #4.2;
+        assert_reset("reset while powered down");
+        edges(3);
+        offset_after_edge(0.1);
+        rst_n = 1'b1;
+        phase = "after a reset released while powered down";
+        edges(20);
+        @(negedge clk);
+        enable = 1'b1;
+        phase  = "after the wake-up";
+        edges(AFTER_RELEASE);
+
+        // reset and power-down together, enable released first
+        offset_after_edge(6.0);
+        enable = 1'b0;
+        assert_reset("reset and power-down together");
+        edges(3);
+        @(negedge clk);
+        enable = 1'b1;
+        edges(2);
+        offset_after_edge(PERIOD - 0.1);
+        rst_n = 1'b1;
+        phase = "after a release with enable high";
+        edges(AFTER_RELEASE);
+
+        // random times, codes, counts and enables
         for (int n = 0; n < RANDOM_RESETS; n++) begin
             @(negedge clk);
             gain_code     = 2'(pick(4));
             settle_cycles = 8'(pick(256));
+            enable        = pick(4) != 0;
             edges(pick(300));
             offset_after_edge(pick(25000) / 1000.0);
             assert_reset($sformatf("random reset %0d", n));
             @(negedge clk);
             gain_code = 2'(pick(4));
+            enable    = pick(4) != 0;
             edges(pick(5));
             offset_after_edge(pick(25000) / 1000.0);
             rst_n = 1'b1;
