@@ -21,10 +21,22 @@ mkdir -p "$work" "$logs"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 finish \
     > "$logs/flow.log" 2>&1 || fail "the flow stopped, see $logs/flow.log"
 
-for file in "$results/6_final.odb" "$results/6_final.spef" "$flow_logs/5_2_route.log"; do
+for file in "$results/6_final.odb" "$results/6_final.spef" "$flow_logs/2_1_floorplan.log" "$flow_logs/5_2_route.log"; do
     [[ -s $file ]] || fail "missing $file"
 done
-[[ -f $reports/5_route_drc.rpt ]] || fail "missing $reports/5_route_drc.rpt"
+for file in "$reports/5_route_drc.rpt" "$reports/drt_antennas.log"; do
+    [[ -f $file ]] || fail "missing $file"
+done
+
+# constraints
+# The floorplan is the flow's first step to read constraint.sdc; later steps
+# read what it wrote back, so its log carries any pattern that matched nothing.
+checks() {
+    awk -f "$root/benches/constraints.awk" "$@" > "$logs/constraints.log" \
+        || fail "constraints that match nothing or leave paths untimed: $(tr '\n' ' ' < "$logs/constraints.log")"
+}
+
+checks "$flow_logs"/*.log
 
 # routing violations
 # The router logs a count after each pass, the last for the final route, and
@@ -33,6 +45,12 @@ route_violations=$(grep -oP 'Number of violations = \K[0-9]+' "$flow_logs/5_2_ro
 [[ $route_violations =~ ^[0-9]+$ ]] || fail "no violation count in $flow_logs/5_2_route.log"
 reported=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
 (( reported == route_violations )) || fail "the route log counts $route_violations violations, its report $reported"
+
+# antennas, from the check after the last detailed route
+antenna_violations=$(awk -f "$root/benches/antennas.awk" "$flow_logs/5_2_route.log") \
+    || fail "no antenna count in $flow_logs/5_2_route.log"
+(( antenna_violations == 0 )) || [[ -s $reports/drt_antennas.log ]] \
+    || fail "the route log counts $antenna_violations antenna violations, $reports/drt_antennas.log is empty"
 
 # timing, one corner a session, on the flow's own extraction
 cat > "$logs/sta.tcl" <<'EOF'
@@ -63,6 +81,7 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
     grep -q '^Found 0 unannotated drivers' "$logs/sta_$corner.log" \
         && grep -q '^Found 0 partially unannotated drivers' "$logs/sta_$corner.log" \
         || fail "nets without parasitics at $corner, see $logs/sta_$corner.log"
+    checks "$logs/sta_$corner.log"
     setup+=" $(grep -oP '^setup_slack_ns = \K\S+' "$logs/sta_$corner.log" || true)"
     hold+=" $(grep -oP '^hold_slack_ns = \K\S+' "$logs/sta_$corner.log" || true)"
 done
@@ -78,3 +97,4 @@ hold_slack=$(worst "$hold") || fail "hold slack not read:$hold"
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
 echo "route_violations = $route_violations"
+echo "antenna_violations = $antenna_violations"

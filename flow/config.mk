@@ -14,9 +14,12 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g
 export FAST_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Liberty's fanout limit of 8 holds on the clock tree as well
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 holds on the clock tree as well. CTS_ARGS
+# replaces the flow's own arguments, so they are repeated here with the dummy
+# loads left out. A dummy load's output has no net, which the final extraction
+# cannot annotate, and the timing bench stops on it.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+    -distance_between_buffers 100 -dont_use_dummy_load
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(PROJECT_FLOW)/make_tracks.tcl
