@@ -21,7 +21,7 @@ mkdir -p "$work" "$logs"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 finish \
     > "$logs/flow.log" 2>&1 || fail "the flow stopped, see $logs/flow.log"
 
-for file in "$results/6_final.odb" "$results/6_final.spef" "$flow_logs/2_1_floorplan.log" "$flow_logs/5_2_route.log"; do
+for file in "$results/6_final.odb" "$results/6_final.spef" "$flow_logs/1_synth.log" "$flow_logs/5_2_route.log"; do
     [[ -s $file ]] || fail "missing $file"
 done
 for file in "$reports/5_route_drc.rpt" "$reports/drt_antennas.log"; do
@@ -29,14 +29,15 @@ for file in "$reports/5_route_drc.rpt" "$reports/drt_antennas.log"; do
 done
 
 # constraints
-# The floorplan is the flow's first step to read constraint.sdc; later steps
-# read what it wrote back, so its log carries any pattern that matched nothing.
-checks() {
+# Only the first step to read constraint.sdc warns of a pattern that matches
+# nothing, because the later steps read the constraints written back from it.
+# Every log of the flow is searched, and each timing session's log below.
+check_constraints() {
     awk -f "$root/benches/constraints.awk" "$@" > "$logs/constraints.log" \
         || fail "constraints that match nothing or leave paths untimed: $(tr '\n' ' ' < "$logs/constraints.log")"
 }
 
-checks "$flow_logs"/*.log
+check_constraints "$flow_logs"/*.log
 
 # routing violations
 # The router logs a count after each pass, the last for the final route, and
@@ -81,7 +82,7 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
     grep -q '^Found 0 unannotated drivers' "$logs/sta_$corner.log" \
         && grep -q '^Found 0 partially unannotated drivers' "$logs/sta_$corner.log" \
         || fail "nets without parasitics at $corner, see $logs/sta_$corner.log"
-    checks "$logs/sta_$corner.log"
+    check_constraints "$logs/sta_$corner.log"
     setup+=" $(grep -oP '^setup_slack_ns = \K\S+' "$logs/sta_$corner.log" || true)"
     hold+=" $(grep -oP '^hold_slack_ns = \K\S+' "$logs/sta_$corner.log" || true)"
 done
