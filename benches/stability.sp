@@ -12,9 +12,9 @@ Ladrix stability: differential and common-mode loop gain broken at the OTA outpu
 * change to it. Only the ota output pins differ. They leave on drivep and driven to break the loop there.
 .subckt vga_channel_open vdd vss inp inn outp outn vcm ibias en1 en2 en4 fast pd drivep driven
 
-xbias vdd vss ibias pbias vga_bias
-xota vdd vss sum_p sum_n drivep driven cmfb pbias vga_ota
-xcmfb vdd vss outp outn vcm cmfb pbias vga_cmfb
+xbias vdd vss ibias pbias pd vga_bias
+xota vdd vss sum_p sum_n drivep driven cmfb pbias pd vga_ota
+xcmfb vdd vss outp outn vcm cmfb pbias pd vga_cmfb
 
 xarray_p inp sum_p outn xp1a xp1b xp2 xp4 vss vga_array
 xswitch_p1a vdd vss vdd xp1a sum_p vcm vga_switch units=1

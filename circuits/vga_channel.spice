@@ -1,8 +1,8 @@
 .subckt vga_channel vdd vss inp inn outp outn vcm ibias en1 en2 en4 fast pd
 
-xbias vdd vss ibias pbias vga_bias
-xota vdd vss sum_p sum_n outp outn cmfb pbias vga_ota
-xcmfb vdd vss outp outn vcm cmfb pbias vga_cmfb
+xbias vdd vss ibias pbias pd vga_bias
+xota vdd vss sum_p sum_n outp outn cmfb pbias pd vga_ota
+xcmfb vdd vss outp outn vcm cmfb pbias pd vga_cmfb
 
 * p side: inp couples to sum_p, feedback returns from outn
 xarray_p inp sum_p outn xp1a xp1b xp2 xp4 vss vga_array

@@ -1,4 +1,4 @@
-.subckt vga_cmfb vdd vss outp outn vcm cmfb pbias
+.subckt vga_cmfb vdd vss outp outn vcm cmfb pbias pd
 
 * output sense
 * 200 kohm a side loads the outputs lightly; 0.22 pf keeps the sense node fast against the pair gate
@@ -22,5 +22,12 @@ xpair_r dump vcm source_r source_r sg13_lv_pmos w=100u l=0.5u ng=10
 * the ota loads are 3.8 times wider, so 52 ua here sets the pair's 200 ua there
 xdiode_s cmfb cmfb vss vss sg13_lv_nmos w=10.5u l=1u ng=2
 xdiode_r dump dump vss vss sg13_lv_nmos w=10.5u l=1u ng=2
+
+* power-down
+* cmfb low turns the ota's first-stage loads off
+xoff_cmfb cmfb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* outputs held on vcm; 1u keeps the pair's leakage at fast_hot to a few mv across the switch
+xhold_p outp pd vcm vss sg13_lv_nmos w=1u l=0.13u
+xhold_n outn pd vcm vss sg13_lv_nmos w=1u l=0.13u
 
 .ends vga_cmfb

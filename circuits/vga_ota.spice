@@ -1,4 +1,4 @@
-.subckt vga_ota vdd vss inp inn outp outn cmfb pbias
+.subckt vga_ota vdd vss inp inn outp outn cmfb pbias pd
 
 * tail and input pair
 * tail: 80 mirror units of 5 ua, vdsat 0.098 v against 0.18 v vsd at slow_cold
@@ -44,5 +44,11 @@ xzero_p mid_p comp_p vss rppd w=1u l=2u
 xzero_n mid_n comp_n vss rppd w=1u l=2u
 xmiller_p comp_p outp cap_cmim w=31.6u l=31.6u
 xmiller_n comp_n outn cap_cmim w=31.6u l=31.6u
+
+* power-down
+* pd holds both first-stage outputs low, so the drivers cannot sink into the output hold;
+* minimum size, under 1 ff on each first-stage output
+xoff_p mid_p pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoff_n mid_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends vga_ota

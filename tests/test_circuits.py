@@ -8,7 +8,7 @@ import pytest
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rhigh", "rppd"}
 BLOCKS = ["vga_ota", "vga_cmfb", "vga_array", "vga_switch", "vga_feedback", "vga_bias", "vga_channel"]
-CHANNEL_PORTS = "vdd vss inp inn outp outn vcm ibias en1 en2 en4 fast".split()
+CHANNEL_PORTS = "vdd vss inp inn outp outn vcm ibias en1 en2 en4 fast pd".split()
 
 
 def cards(text):
