@@ -13,7 +13,8 @@ top = layout.create_cell("vga_cmfb")
 
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Metal5": (67, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "NWell": (31, 0), "Metal5": (67, 0),
     "pSD": (14, 0), "TopMetal1": (126, 0),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
@@ -58,6 +59,25 @@ def via2(x, y):
     box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box("Metal2", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
     box("Metal3", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def via3(x, y):
+    box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal3", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+    box("Metal4", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def strip_via1(x, y):
+    """Via1 on a 0.16 um strip, narrow enough for strips at the 0.51 um finger pitch."""
+    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def strip_via2(x, y):
+    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box("Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 def wire(name, points, width=WIRE):
@@ -170,9 +190,22 @@ box("Metal1", nmos_gate(1)[0] + 0.13, nmos_top + 0.24, nmos_gate(2)[1] - 0.13, n
 box("Metal1", nmos_strip(2)[0], nmos_top - 0.1, nmos_strip(2)[1], nmos_top + 0.30)
 dump_y = nmos_top + 0.39
 
-nmos_ring = ring(nmos_x - 0.6, nmos_y - 1.2, nmos_x + 3 * nmos_pitch + 1.68 + 0.6, nmos_top + 1.25, "ptap1")
+# end dummies, each its own pcell because the row ends are drains; gate and both diffusions on vss
+DUMMY_GAP = 0.5
+dummy_width = NMOS_L + 0.68
+dummy_xs = (nmos_x - DUMMY_GAP - dummy_width, nmos_x + 3 * nmos_pitch + 1.68 + DUMMY_GAP)
+for x in dummy_xs:
+    place("nmos", {"w": um(NMOS_W), "l": um(NMOS_L), "ng": 1}, x, nmos_y)
+    box("GatPoly", x + GATE_START, nmos_top + 0.18, x + GATE_START + NMOS_L, nmos_top + 0.60)
+    gate_contact(x + GATE_START, x + GATE_START + NMOS_L, nmos_top + 0.39)
+    for offset in (0, nmos_pitch):
+        box("Metal1", x + offset + STRIP[0], nmos_top - 0.1, x + offset + STRIP[1], nmos_top + 0.30)
+
+nmos_ring = ring(dummy_xs[0] - 0.6, nmos_y - 1.2, dummy_xs[1] + dummy_width + 0.6, nmos_top + 1.25, "ptap1")
 for index in (1, 3):
     box("Metal1", nmos_strip(index)[0], nmos_top - 0.1, nmos_strip(index)[1], nmos_ring[3])
+for x in dummy_xs:
+    box("Metal1", x + STRIP[0], nmos_top + 0.24, x + nmos_pitch + STRIP[1], nmos_ring[3])
 block_bottom = nmos_ring[1] - RING / 2 - 1.0
 
 # degeneration resistor on the axis, source_s on top and source_r below
@@ -200,32 +233,47 @@ for side, sign in (("s", -1), ("r", 1)):
     via1(outline[0], device.source_y)
     via1(outline[2], device.source_y)
 
-# tails, both in the vdd n-well
-TAIL_W, TAIL_L, TAIL_NG = 160.0, 0.5, 20
-tail_width = TAIL_NG * (TAIL_L + 0.38) + 0.30
+# tails, interdigitated abba in units of two fingers in the vdd n-well
+# Each unit has its drain in the middle and shares its vdd sources with its neighbours. Sources and
+# the two drains each tap their strips at their own height, under one Metal2 bus apiece.
+TAIL_W, TAIL_L, TAIL_UNITS = 8.0, 0.5, 20
+tail_pitch = TAIL_L + 0.38
+tail_width = 2 * TAIL_UNITS * tail_pitch + 0.30
 pair_well_top = max(pairs[side][1][3] + RING / 2 + 0.24 for side in pairs)
 tail_bottom = max(pair_well_top + WELL_SPACE, rppd_y + 20.61 + 1.5)
 tail_y = tail_bottom + WELL_MARGIN + 0.62
-tails = {}
-for side, sign in (("s", -1), ("r", 1)):
-    x = -0.5 - tail_width if sign < 0 else 0.5
-    device = Mos("pmos", x, tail_y, TAIL_W, TAIL_L, TAIL_NG)
-    device.draw()
-    tails[side] = device
-tail_ring = ring(tails["s"].left - 0.5, tail_y - 1.12, tails["r"].right + 0.5, tails["s"].top + 0.5,
-                 "ntap1")
-box("Metal1", tails["s"].gate(TAIL_NG - 1)[1] - 0.1, tail_y + 8.24, tails["r"].gate(0)[0] + 0.1, tail_y + 8.54)
-wire("Metal2", [(tail_ring[0], tails["s"].source_y), (tail_ring[2], tails["s"].source_y)])
-via1(tail_ring[0], tails["s"].source_y)
-via1(tail_ring[2], tails["s"].source_y)
+tail = Mos("pmos", -tail_width / 2, tail_y, 2 * TAIL_UNITS * TAIL_W, TAIL_L, 2 * TAIL_UNITS)
+tail_top = tail_y + TAIL_W
+box("GatPoly", tail.gate(0)[0], tail_top + 0.18, tail.gate(2 * TAIL_UNITS - 1)[1], tail_top + 0.60)
+for index in range(2 * TAIL_UNITS):
+    gate_contact(*tail.gate(index), tail_top + 0.39)
+box("Metal1", tail.gate(0)[0], tail_top + 0.24, tail.gate(2 * TAIL_UNITS - 1)[1], tail_top + 0.54)
+tail.gate_y = tail_top + 0.39
 
-# tail drains down onto the pair rings
+tail_rows = {"s": tail_y + 1.5, "r": tail_y + 3.0, "vdd": tail_y + 6.0}
+tail_nets = ["vdd" if index % 2 == 0 else ("s" if (index // 2) % 4 in (0, 3) else "r")
+             for index in range(2 * TAIL_UNITS + 1)]
+for index, net in enumerate(tail_nets):
+    via1(sum(tail.strip(index)) / 2, tail_rows[net])
+tail_ring = ring(tail.x - 0.18 - 0.5, tail_y - 1.12, tail.x + 2 * TAIL_UNITS * tail_pitch + 0.48 + 0.5,
+                 tail_top + 1.1, "ntap1")
+for net, y in tail_rows.items():
+    ends = (tail_ring[0], tail_ring[2]) if net == "vdd" else (tail.x, tail.x + tail_width)
+    wire("Metal2", [(ends[0], y), (ends[1], y)])
+via1(tail_ring[0], tail_rows["vdd"])
+via1(tail_ring[2], tail_rows["vdd"])
+
+# tail drains down onto the pair rings, source_r on Metal3 across the source_s bus
 for side in ("s", "r"):
     device, outline = pairs[side]
     centre = (outline[0] + outline[2]) / 2
-    via1(centre, tails[side].drain_y)
     via1(centre, outline[3])
-    wire("Metal2", [(centre, tails[side].drain_y), (centre, outline[3])])
+    if side == "s":
+        wire("Metal2", [(centre, tail_rows[side]), (centre, outline[3])])
+    else:
+        via2(centre, tail_rows[side])
+        via2(centre, outline[3])
+        wire("Metal3", [(centre, tail_rows[side]), (centre, outline[3])])
 
 # rppd ends to the pair rings
 via1(*rppd_top)
@@ -247,9 +295,9 @@ wire("Metal2", [(cmfb_x, cmfb_y), (cmfb_x, block_bottom)])
 
 # pbias up through the top of the vdd ring
 pbias_x = 0.0
-via1(pbias_x, tails["s"].gate_y)
+via1(pbias_x, tail.gate_y)
 block_top_core = tail_ring[3] + RING / 2 + 1.0
-wire("Metal2", [(pbias_x, tails["s"].gate_y), (pbias_x, block_top_core)])
+wire("Metal2", [(pbias_x, tail.gate_y), (pbias_x, block_top_core)])
 
 # vcm in from the right
 vcm_device = pairs["r"][0]
@@ -324,6 +372,60 @@ for name, index in (("outp", 1), ("outn", 2)):
     via2(stack[0], row)
     wire("Metal3", [(stack[0], block_bottom), stack])
 
+# power-down: the output holds share their vcm diffusion, and the cmfb pull-down sits beside them
+HOLD_W, OFF_W = 1.0, 0.5
+hold_x, hold_y = core_left - 0.9, 5.0
+off_x = hold_x + 2 * 0.51 + 0.30 + 1.0
+hold_top = hold_y + HOLD_W
+place("nmos", {"w": um(2 * HOLD_W), "l": "0.13u", "ng": 2}, hold_x, hold_y)
+place("nmos", {"w": um(OFF_W), "l": "0.13u", "ng": 1}, off_x, hold_top - OFF_W)
+hold_strips = [hold_x + 0.15 + index * 0.51 for index in range(3)]
+hold_gates = [hold_x + 0.405 + index * 0.51 for index in range(2)]
+off_strips = [off_x + 0.15, off_x + 0.66]
+off_gate = off_x + 0.405
+
+# pd: one strap over the three gates, up to Metal3 and out to the right edge
+box("GatPoly", hold_gates[0] - 0.15, hold_top + 0.18, off_gate + 0.15, hold_top + 0.60)
+for x in hold_gates + [off_gate]:
+    box("Cont", x - 0.08, hold_top + 0.31, x + 0.08, hold_top + 0.47)
+box("Metal1", hold_gates[0] - 0.13, hold_top + 0.26, off_gate + 0.13, hold_top + 0.52)
+pd_y = hold_top + 1.3
+box("Metal1", off_gate - 0.13, hold_top + 0.26, off_gate + 0.13, pd_y)
+via1(off_gate, pd_y)
+via2(off_gate, pd_y)
+wire("Metal3", [(off_gate, pd_y), (vcm_edge, pd_y)])
+
+hold_ring = ring(hold_x - 1.0, hold_y - 1.6, off_x + 0.81 + 1.0, pd_y + 0.8, "ptap1")
+box("Metal1", hold_ring[0] + 1.0, nmos_ring[1], hold_ring[0] + 1.4, hold_ring[1])
+
+# outn on Metal2 to its trunk, outp on Metal3 to its trunk
+out_y = {"outn": hold_y + 0.3, "outp": hold_y + 0.7}
+strip_via1(hold_strips[0], out_y["outn"])
+box("Metal2", plate_stacks["outn"][0], out_y["outn"] - 0.145, hold_strips[0] + 0.145, out_y["outn"] + 0.145)
+via2(plate_stacks["outn"][0], out_y["outn"])
+strip_via1(hold_strips[2], out_y["outp"])
+strip_via2(hold_strips[2], out_y["outp"])
+# the Metal2 pad between the two cuts is stretched to the minimum area
+box("Metal2", hold_strips[2] - 0.145, out_y["outp"] - 0.26, hold_strips[2] + 0.145, out_y["outp"] + 0.26)
+wire("Metal3", [(hold_strips[2], out_y["outp"]), (plate_stacks["outp"][0], out_y["outp"])])
+
+# vcm from the shared strip on Metal4 to the pair's gate wire
+vcm_y = hold_y - 1.0
+strip_via1(hold_strips[1], hold_y + 0.5)
+box("Metal2", hold_strips[1] - 0.145, vcm_y, hold_strips[1] + 0.145, hold_y + 0.645)
+via2(hold_strips[1], vcm_y)
+via3(hold_strips[1], vcm_y)
+vcm_x = vcm_edge - 1.0
+wire("Metal4", [(hold_strips[1], vcm_y), (vcm_x, vcm_y), (vcm_x, vcm_device.gate_y)])
+via3(vcm_x, vcm_device.gate_y)
+via2(vcm_x, vcm_device.gate_y)
+
+# cmfb pull-down: drain over to the cmfb trunk, source onto the ring
+off_tap = hold_top - OFF_W / 2
+strip_via1(off_strips[0], off_tap)
+wire("Metal2", [(off_strips[0], off_tap), (off_strips[0], cmfb_y), (cmfb_x, cmfb_y)])
+box("Metal1", off_strips[1] - 0.08, hold_ring[1], off_strips[1] + 0.08, hold_top - OFF_W + 0.1)
+
 # vss between the two ptap rings
 box("Metal1", res_ring[2], nmos_ring[1] - 0.42, nmos_ring[0], nmos_ring[1] + 0.42)
 
@@ -335,5 +437,6 @@ label("Metal2", "vcm", vcm_edge - 0.2, vcm_device.gate_y)
 label("Metal2", "cmfb", cmfb_x, block_bottom + 0.2)
 label("Metal3", "outp", plate_stacks["outp"][0], block_bottom + 0.2)
 label("Metal3", "outn", plate_stacks["outn"][0], block_bottom + 0.2)
+label("Metal3", "pd", vcm_edge - 0.2, pd_y)
 
 layout.write(sys.argv[1])

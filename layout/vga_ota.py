@@ -179,7 +179,7 @@ for x in (-41, -33, -12, -5.5, 5.5, 12, 33, 41):
 # substrate ties of every nmos group, joined by one vss rail
 RAIL = 38.2
 bus(RAIL, -EDGE_X, EDGE_X, 0.7)
-tap_ring("ptap1", -13.39, 37.7, 13.39, 50.3)
+tap_ring("ptap1", -16.38, 37.7, 16.38, 50.3)
 for x in (-43.94, 36.06):
     tap_ring("ptap1", x, 37.7, x + 7.88, 47.3)
 for x in (-40, -8, 8, 40):
@@ -208,14 +208,14 @@ bus(41.8, 0.3, MID_X + 0.3, 0.4)
 for sign in (-1, 1):
     vias(sign * MID_X, 41.8, "Metal2", "Metal3")
 
-# first-stage loads, ABBA
-loads = Mos("nmos", 5, 1, 16, -11.19, 42.6)
+# first-stage loads, ABBA, with a dummy finger at each end on the vss diffusion
+loads = Mos("nmos", 5, 1, 18, -12.57, 42.6)
 drains = {"mid_p": [], "mid_n": []}
 for k in range(8):
-    drains["mid_p" if k % 4 in (0, 3) else "mid_n"].append(2 * k + 1)
-loads.taps(range(0, 17, 2), 43.3)
-bus(43.3, -12.89, 12.89, 0.6)
-for x in (-12.89, 12.89):
+    drains["mid_p" if k % 4 in (0, 3) else "mid_n"].append(2 * k + 2)
+loads.taps([0] + list(range(1, 18, 2)) + [18], 43.3)
+bus(43.3, -15.88, 15.88, 0.6)
+for x in (-15.88, 15.88):
     vias(x, 43.3, "Metal1", "Metal2", 1, 2)
 loads.taps(drains["mid_p"], 44.5)
 bus(44.5, -MID_X - 0.3, loads.strips[max(drains["mid_p"])] + 0.3, 0.5)
@@ -223,12 +223,37 @@ loads.taps(drains["mid_n"], 46.35)
 bus(46.35, loads.strips[min(drains["mid_n"])] - 0.3, MID_X + 0.3, 0.5)
 vias(-MID_X, 44.5, "Metal2", "Metal3")
 vias(MID_X, 46.35, "Metal2", "Metal3")
-loads.strap(0, 15, True)
+loads.strap(1, 16, True)
+for first, reach in ((0, (loads.strips[0] - 0.08, loads.gates[0] + 0.13)),
+                     (17, (loads.gates[17] - 0.13, loads.strips[18] + 0.08))):
+    strap = loads.strap(first, first, True)
+    box("Metal1", reach[0], loads.y1 - 0.5, reach[1], strap + 0.13)
 # cmfb runs down the axis on Metal5, over the tail trunk; its stack sits off the axis to clear that trunk's Metal4
 box("Metal1", 1.6, 47.86, 1.9, 48.7)
 vias(1.75, 48.55, "Metal1", "Metal5")
 box("Metal5", -0.5, BOTTOM, 0.5, 48.7)
 box("Metal5", -0.5, 48.405, 1.895, 48.695)
+
+# power-down pulls on the first-stage outputs, one at each end of the load row
+# The left one takes mid_p from the bus below it; the right one reaches the mid_n bus above it, so its
+# strap turns down.
+PD_Y = 49.5
+for x, strap_up, mid_y in ((-14.38, True, 44.5), (13.57, False, 46.35)):
+    pull = Mos("nmos", 0.5, 0.13, 1, x, 45.3)
+    inner, outer = (1, 0) if strap_up else (0, 1)
+    drain = pull.strips[inner]
+    low, high = sorted((mid_y, 45.55))
+    box("Metal1", drain - 0.08, low, drain + 0.08, high)
+    vias(drain, mid_y, "Metal1", "Metal2")
+    ring_edge = -15.6 if strap_up else 15.6
+    box("Metal1", ring_edge, 45.4, pull.strips[outer] + (0.08 if strap_up else -0.08), 45.7)
+    gate_y = pull.strap(0, 0, strap_up)
+    gate = pull.gates[0]
+    box("Metal1", gate - 0.15, gate_y - 0.17, gate + 0.15, gate_y + 0.17)
+    vias(gate, gate_y, "Metal1", "Metal3")
+    box("Metal3", gate - 0.145, gate_y, gate + 0.145, PD_Y)
+    vias(gate, PD_Y, "Metal2", "Metal3")
+bus(PD_Y, -14.175, EDGE_X - 0.05, 0.4)
 
 # second-stage drivers and nulling resistors, mirrored
 for sign, side in ((-1, "p"), (1, "n")):
@@ -364,5 +389,6 @@ label("Metal1", "vdd", 0, -1.8)
 label("Metal2", "vss", -EDGE_X + 0.3, RAIL)
 label("Metal5", "cmfb", 0, BOTTOM + 0.3)
 label("Metal3", "pbias", row_left - 0.6, BOTTOM + 0.3)
+label("Metal2", "pd", EDGE_X - 0.3, PD_Y)
 
 layout.write(sys.argv[1])
