@@ -24,9 +24,10 @@ WAKE_DELAY = 2e-6
 # the input quiet. It serves as the final value of the wake-up, because the tone that follows the
 # wake-up leaves no quiet stretch in which the channel could be seen at rest again.
 REFERENCE_WINDOW = (1.5e-6, 3.0e-6)
-# The wake-up is judged until this long before the tone returns, because the outputs follow its first
-# nanoseconds at eight times its slope.
-QUIET = 0.1e-3
+# The input counts as quiet within 1 mV, above the 0.2 mV kick that the channel itself gives it when
+# pd moves. The wake-up is judged until a guard time before the tone returns, because the outputs
+# follow its first nanoseconds at eight times its slope.
+QUIET = 1e-3
 GUARD = 0.1e-6
 EVIDENCE = 1e-6
 

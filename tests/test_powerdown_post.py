@@ -22,6 +22,8 @@ def powerdown_run(path, wake_gain=8.0, wake_offset=0.01, offset_tau=2e-6, pd_ris
     time = uneven_time(54.7e-6, steps=60000)
     burst = ((time >= 10e-6) & (time < 22e-6)) | (time >= 44e-6)
     vin = np.where(burst, 0.025 * np.sin(2 * math.pi * F * time), 0.0)
+    # the channel kicks its own input by 0.2 mV when pd falls
+    vin += np.where((time >= PD_FALL) & (time < PD_FALL + 50e-9), 0.2e-3, 0.0)
     gain = np.where(time < 30e-6, 8.0, wake_gain)
 
     # a differential step at the wake-up that decays into its band
