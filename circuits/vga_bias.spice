@@ -1,12 +1,14 @@
 .subckt vga_bias vdd vss ibias pbias pd
 
 * power-down inverter
+* minimum size: it drives two small gates
 xinvert_n pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinvert_p pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * bench current in
 * The pin reaches the mirror through a transmission gate that opens in power-down, so that a chip
-* reference left on is not sunk. The pin sits near 0.7 v, where neither device alone has overdrive at slow_cold.
+* reference left on is not sunk. At slow_cold the pin sits at 0.65 v, where the nmos alone has almost
+* no overdrive and the pmos carries most of the current.
 xpass_n ibias pd_b reference vss sg13_lv_nmos w=4u l=0.13u
 xpass_p ibias pd reference vdd sg13_lv_pmos w=8u l=0.13u
 * l 2u for matching in the 1:1 mirror
@@ -20,7 +22,7 @@ xreference pbias pbias vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
 xdecouple pbias vdd cap_cmim w=30u l=30u
 
 * power-down pulls
-* the mirror gate low, and pbias to vdd so that every pmos source is off
+* the mirror gate low, and pbias to vdd so that every pmos source is off, both minimum size
 xrest reference pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrelease pbias pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 

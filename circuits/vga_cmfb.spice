@@ -26,7 +26,7 @@ xdiode_r dump dump vss vss sg13_lv_nmos w=10.5u l=1u ng=2
 * power-down
 * cmfb low turns the ota's first-stage loads off
 xoff_cmfb cmfb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-* outputs held on vcm; 1u keeps the pair's leakage at fast_hot to a few mv across the switch
+* outputs held on vcm, 1u keeps them within 1 mv of it against the output sources' leakage at fast_hot
 xhold_p outp pd vcm vss sg13_lv_nmos w=1u l=0.13u
 xhold_n outn pd vcm vss sg13_lv_nmos w=1u l=0.13u
 

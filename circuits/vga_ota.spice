@@ -46,7 +46,7 @@ xmiller_p comp_p outp cap_cmim w=31.6u l=31.6u
 xmiller_n comp_n outn cap_cmim w=31.6u l=31.6u
 
 * power-down
-* pd holds both first-stage outputs low, so the drivers cannot sink into the output hold;
+* pd holds both first-stage outputs low, so the drivers cannot sink into the output hold.
 * minimum size, under 1 ff on each first-stage output
 xoff_p mid_p pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoff_n mid_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
