@@ -120,8 +120,8 @@ The first release was read again as a design review, with probe runs of single b
    * - 19
      - A 4x overload at code 3 leaves 12 to 14 mV at the output 2 to 5 us after it ends at fast_hot, decaying with Rf times Cf.
      - minor
-     - None needed. It will be stated in the datasheet.
-     - not built yet: the datasheet
+     - None needed. It is stated in the datasheet with the measured residue.
+     - the overload record in the datasheet (``make overload``)
    * - 20
      - The OTA was budgeted at 5,000 um2, but the Miller capacitors alone take 2,150 um2 with their Metal5.
      - minor
@@ -132,3 +132,113 @@ The first release was read again as a design review, with probe runs of single b
      - serious
      - The wells stay at least 2.2 um apart by construction.
      - a test of the built OTA GDS that measures the gap between n-wells of different nets, and the same test for the CMFB
+
+Review of the third release and of the plan for the fourth and fifth
+--------------------------------------------------------------------
+
+The third release was read as a design review: circuits, layout scripts with their GDS and extractions, every bench and measurement script, the model bench, the controller's benches and flow, the planted faults and the documents, with probe runs at single corners. The plans for power-down, the narrow-channel mode, the I/Q pair and the whole-channel layout were read against the built design. Every row of the specification was met on the extracted blocks at the four corners. The lines below are numbered on from the table above. Where the cover is a later release, the line says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The response peaks 1.25 to 1.50 dB above the 1 MHz gain at 33 to 89 kHz at every code and corner, from Rf's distributed body capacitance, and 0.31 dB remains at 312.5 kHz at fast_hot. No figure showed it.
+     - serious
+     - The ac bench prints the peak and the in-band flatness from 312.5 kHz to 8.125 MHz. A 0.14 pF capacitor from a quarter of Rf to the output cancels the lag, and the peak is now under 0.1 dB. Three placements are recorded in the design notes.
+     - rows flatness (at most 1.0 dB) and highpass_peak (at most 0.5 dB) at every code and corner
+   * - 23
+     - The model row compares only the 1 MHz gain magnitude, which the capacitor ratios set, so halving the model's DC gain or reversing its sign hardly moves it, and the model's bandwidth and corner are never compared.
+     - serious
+     - The model bench compares the -3 dB bandwidth at every code, the high-pass corner in both modes and the 1 MHz phase, and the model carries Rf's body capacitance and the source's pole.
+     - model rows at every corner; a test of the model with finite gain against the analytic closed loop
+   * - 24
+     - No drawn block carries the kit's no-fill layers, and neither density nor antennas are checked. Chip fill could land over the input pair and beside the summing leads, and a long route to a control input breaks the antenna ratio.
+     - serious
+     - No-fill layers over the arrays, the input pair, the sense resistors and Rf, an antenna diode at each control input of the macro, and the kit's antenna deck run on the macro.
+     - not built yet: the whole-channel macro of the fifth release (signoff/pending)
+   * - 25
+     - The planted fault summing_wire_on_output was caught only because the model took Cf from the array alone.
+     - moderate
+     - Cf in the model is the summing node's whole coupling to the output. The model fault was planted again on purpose, in the channel's top-level wiring that the block runs do not see.
+     - model rows; the model fault's patch
+   * - 26
+     - The flow script failed only on lines that start with an error, so a constraint that matches nothing left a port untimed with positive slack. Antennas were not read.
+     - moderate
+     - The flow bench fails on constraint objects that match nothing and on unconstrained endpoints, and prints the antenna count.
+     - flow bench; row flow_antennas; tests of the readers
+   * - 27
+     - The output common mode runs from -35 to +25 mV against vcm, and HD3 was never run with it. The CMFB tails sit side by side, and the CMFB diode row and the OTA's load row have no end dummies.
+     - moderate
+     - The CMFB tails are interdigitated and both rows have end dummies. HD3 was run at slow_hot with vcm offset by the worst output common-mode error.
+     - DRC and LVS of vga_ota and vga_cmfb; the HD3 run in the design notes
+   * - 28
+     - The HD3 input is fixed, so the output amplitude follows the gain of the corner.
+     - minor
+     - The hd3 deck sets its drive from the 1 MHz gain of the same run, and the post script refuses a run more than 2 % from 0.8 Vpp.
+     - hd3 row; a test of the post script at amplitudes off the target
+   * - 29
+     - Nothing showed that the reset test can see an unknown output.
+     - minor
+     - A test builds the reset test against a patched copy of the controller that leaves pd out of reset, and expects unknowns.
+     - tests/test_reset_test.py
+   * - 30
+     - The settle and function benches run at reltol 1e-3 with the worst settle figure under 1 mV.
+     - minor
+     - The worst settle sample was rerun at 1e-4, and both figures are recorded.
+     - design notes
+   * - 31
+     - Nine quantities had two values across the documents, and some text was stale.
+     - minor
+     - One value each, with the run that made it.
+     - README, datasheet and design notes
+   * - 32
+     - CI took 36 to 39 minutes, 25 of them in the settle row's fault.
+     - minor
+     - The hold fault is aimed at the logic bench, which the same slip fails, and the settle row keeps its samples.
+     - CI time in the README
+   * - 33
+     - Once the whole channel is one extraction, the circuit fault patches no longer apply or are refused by LVS before any figure moves.
+     - serious
+     - Circuit faults change a schematic and its layout script together, the model fault goes into the macro's top-level wiring, and every patch applies after each release.
+     - not built yet: the whole-channel macro of the fifth release
+   * - 34
+     - The channel's configuration is of kind models, with no layout checks, and the new leaves had no locked limits.
+     - serious
+     - Locked limits files for vga_switch, vga_feedback, vga_bias and vga_channel, and a configuration of kind analog for the macro.
+     - the copies of the locked files in signoff/; the configurations are listed in signoff/pending until the fifth release draws the blocks
+   * - 35
+     - Pulling cmfb to vss in power-down cuts only the first-stage loads. The second-stage drivers keep about 200 uA each into the output clamps and the vcm source.
+     - serious
+     - pd also pulls mid_p and mid_n to vss, and the power-down row counts the vdd and vcm currents together.
+     - rows pd_current_typical and pd_current
+   * - 36
+     - The I/Q phase row has no margin: 1.17 deg at 3 sigma at slow_hot, mostly from the bias mirror.
+     - serious
+     - A larger bias mirror, a design aim of 0.7 deg, and the reference match stated as a condition of use.
+     - not built yet: the I/Q pair (signoff/pending)
+   * - 37
+     - The new benches add 35 to 40 CPU-minutes to CI.
+     - moderate
+     - Narrow-mode lanes inside the ac, noise and stability decks, the iq bench at code 3 only, and the hold fault on a short row (32).
+     - CI time in the README; the narrow mode and I/Q pair are not built yet
+   * - 38
+     - With a chip reference that stays on in power-down, the bias mirror sinks its 20 uA through the pbias pull-up.
+     - moderate
+     - A transmission gate opens the ibias path in power-down, and the power-down bench's reference is a kit PMOS mirror output.
+     - rows pd_current_typical and pd_current
+   * - 39
+     - Placing each array beside the output that closes its loop makes the summing leads cross above the OTA.
+     - minor
+     - Cross the outputs inside or beside the OTA, or let each summing lead change layer once, symmetrically.
+     - not built yet: the whole-channel macro of the fifth release
+   * - 40
+     - The narrow mode was expected to raise the phase margins, but the degenerated CMFB costs the common-mode loop about 8 deg.
+     - minor
+     - Both margins measured in both modes.
+     - not built yet: the narrow-channel mode (signoff/pending)
