@@ -12,19 +12,30 @@ ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
 MODEL = ROOT / "rtl" / "vga_channel_model.sv"
 TESTBENCH = ROOT / "tb" / "vga_model_ac_tb.sv"
-AC_BENCH = ROOT / "benches" / "ac.sp"
+BENCHES = ROOT / "benches"
+AC_BENCH = BENCHES / "ac.sp"
 PARAMETER_FILE = "model_params.svh"
 
 CHANNEL_CELLS = ("vga_bias", "vga_ota", "vga_cmfb", "vga_array", "vga_switch", "vga_feedback")
+CHANNEL_PINS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "en1", "en2", "en4", "fast", "pd"]
+ARRAY_PINS = ["in", "sum", "out", "x1a", "x1b", "x2", "x4", "vss"]
+FEEDBACK_PINS = ["vss", "sum", "out", "fast"]
+LANE_PINS = ["vdd", "en1", "en2", "en4", "outp", "outn"]
 CODES = (0, 1, 2, 3)
 SEGMENTS = ("x1a", "x1b", "x2", "x4")
 FREQUENCY = 1e6
-OMEGA = 2 * math.pi * FREQUENCY
-INPUT_CM = 0.6
+SOURCE_RESISTANCE = 500.0
 VCM = 0.4
-DC_STEP = 0.01
 NGSPICE_MINUTES = 10
 ICARUS_MINUTES = 5
+
+# The model runs at its own step, and the normal-mode corner, whose runs last
+# hundreds of microseconds, at a coarse one that the bench checks at 1 MHz.
+STEP_NS = 0.05
+COARSE_STEP_NS = 4.0
+COARSE_AGREEMENT_DB = 0.01
+CROSSING_TOLERANCE_DB = 0.005
+CROSSING_RUNS = 8
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
@@ -123,25 +134,29 @@ def cell_library(netlist, folder):
 
 
 def channel_parts(cells):
-    """vga_channel from the schematic, its p side and its ota under test."""
+    """vga_channel from the schematic, its p side, and the channel with its ota opened."""
     channel = subcircuits((CIRCUITS / "vga_channel.spice").read_text())
     if "vga_channel" not in channel:
         raise BenchError("circuits/vga_channel.spice does not define vga_channel")
     channel_pins, body, channel_text = channel["vga_channel"]
+    if channel_pins != CHANNEL_PINS:
+        raise BenchError(f"vga_channel's pins are not those the model decks drive: {' '.join(channel_pins)}")
+    for cell, pins in (("vga_array", ARRAY_PINS), ("vga_feedback", FEEDBACK_PINS)):
+        if cells[cell][0] != pins:
+            raise BenchError(f"{cell}'s pins are not those the model decks drive: {' '.join(cells[cell][0])}")
 
-    # the p side: the array fed from inp, its x leads and summing node, and
+    # the p side: the array fed from inp, its input, leads and summing node, and
     # every element on them but the ota
-    array_pins = cells["vga_array"][0]
     side_array = [line for line in body
-                  if element_nodes(line)[2] == "vga_array" and element_nodes(line)[1][array_pins.index("in")] == "inp"]
+                  if element_nodes(line)[2] == "vga_array" and element_nodes(line)[1][ARRAY_PINS.index("in")] == "inp"]
     if len(side_array) != 1:
         raise BenchError("vga_channel has no single array fed from inp")
-    array_nodes = dict(zip(array_pins, element_nodes(side_array[0])[1]))
+    array_nodes = dict(zip(ARRAY_PINS, element_nodes(side_array[0])[1]))
     names = {array_nodes[pin]: pin for pin in ("in", "sum", "out") + SEGMENTS}
     side_lines = []
     for line in body:
         _, nodes, cell = element_nodes(line)
-        if cell != "vga_ota" and any(names.get(node) in ("sum",) + SEGMENTS for node in nodes):
+        if cell != "vga_ota" and any(names.get(node) in ("in", "sum") + SEGMENTS for node in nodes):
             side_lines.append(rename_nodes(line, names))
     side_pins = ["in", "sum", "out", "vdd", "vss", "vcm", "en1", "en2", "en4", "fast"]
     for line in side_lines:
@@ -165,7 +180,29 @@ def channel_parts(cells):
         raise BenchError("vga_channel holds no vga_ota")
     open_pins = channel_pins + ["ota_inp", "ota_inn", summing[0], summing[1]]
     opened = "\n".join([".subckt channel_open " + " ".join(open_pins)] + open_lines + [".ends channel_open"])
-    return channel_text, channel_pins, side, opened, open_pins
+    return channel_text, side, opened
+
+
+def lanes():
+    """The ac bench's lane, and the same lane with fast held high."""
+    held = subcircuits(AC_BENCH.read_text())
+    if "ac_lane" not in held:
+        raise BenchError(f"{AC_BENCH.name} defines no ac_lane")
+    pins, body, text = held["ac_lane"]
+    if pins != LANE_PINS:
+        raise BenchError(f"ac_lane's pins are not those this bench drives: {' '.join(pins)}")
+    channels = [line for line in body if line.lower().startswith("x") and element_nodes(line)[2] == "vga_channel"]
+    if len(channels) != 1:
+        raise BenchError("ac_lane holds no single vga_channel")
+    nodes = element_nodes(channels[0])[1]
+    if len(nodes) != len(CHANNEL_PINS):
+        raise BenchError(f"ac_lane's vga_channel has {len(nodes)} nodes")
+    nodes[CHANNEL_PINS.index("fast")] = "vdd"
+    words = channels[0].split()
+    held_high = " ".join([words[0]] + nodes + words[len(nodes) + 1:])
+    fast = "\n".join([".subckt ac_lane_fast " + " ".join(pins)]
+                     + [held_high if line == channels[0] else line for line in body] + [".ends"])
+    return text, fast
 
 
 # simulation
@@ -187,13 +224,27 @@ def write_spiceinit(header, folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def ngspice(folder, name, deck, wanted):
-    """Run a deck and return its printed figures; wanted must all be there."""
+def write_includes(folder, header, netlist, library, parts):
+    """The files that every model deck includes: the corner, the channel's parts."""
+    (folder / "corner.spice").write_text(f".include {header}\n.include {netlist}\n.include {library}\n")
+    (folder / "parts.spice").write_text("\n\n".join(parts) + "\n")
+
+
+def write_operating(folder, vdd, sum_voltage=None, out_voltage=None):
+    lines = [f".param vdd={vdd}"]
+    if sum_voltage is not None:
+        lines.append(f".param vsum={sum_voltage:.6f} vout={out_voltage:.6f}")
+    (folder / "operating.spice").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, name, wanted):
+    """Run benches/model_NAME.sp and return its printed figures; wanted must all be there."""
+    deck = BENCHES / f"model_{name}.sp"
     for stale in (folder / f"{name}.log", folder / f"{name}.txt"):
         stale.unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
+    (folder / deck.name).write_text(deck.read_text())
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True, timeout=NGSPICE_MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
@@ -218,71 +269,20 @@ def ngspice(folder, name, deck, wanted):
     return figures
 
 
-def read_columns(path, count):
+def read_columns(path, count, least=20):
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     try:
         data = np.array([[float(word) for word in row] for row in rows[1:]])
     except ValueError:
         raise BenchError(f"{path.name}: a row is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != count or len(data) < 20:
-        raise BenchError(f"{path.name}: expected {count} columns and at least 20 rows")
+    if data.ndim != 2 or data.shape[1] != count or len(data) < least:
+        raise BenchError(f"{path.name}: expected {count} columns and at least {least} rows")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path.name}: a value is not finite")
     return data
 
 
-def deck_head(title, header, netlist, library):
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {library}", ""])
-
-
 # ota
-
-def ota_deck(head, opened, open_pins, vdd):
-    # code 0: the segments' leads add under 1 fF to the output load at any code
-    pins = {pin: pin for pin in open_pins}
-    pins.update({"vss": "0", "en1": "0", "en2": "0", "en4": "0", "fast": "0"})
-    return head + f"""{opened}
-
-vsupply vdd 0 {vdd}
-iref vdd ibias 20u
-vref ref 0 {VCM}
-rref ref vcm 100
-vsource source 0 {INPUT_CM}
-rsource_p source inp 500
-rsource_n source inn 500
-cload_p outp 0 1p
-cload_n outn 0 1p
-xdut {" ".join(pins[pin] for pin in open_pins)} channel_open
-
-* the summing nodes driven, their dc left to rf
-vdrive_p drive_p 0 dc 0 ac 0.5
-vdrive_n drive_n 0 dc 0 ac -0.5
-ccouple_p drive_p {open_pins[-2]} 1
-ccouple_n drive_n {open_pins[-1]} 1
-vprobe_p {open_pins[-2]} ota_inp 0
-vprobe_n {open_pins[-1]} ota_inn 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let sum_p_v = v({open_pins[-2]})
-let sum_n_v = v({open_pins[-1]})
-let outp_v = v(outp)
-let outn_v = v(outn)
-print sum_p_v sum_n_v outp_v outn_v
-ac dec 40 10 10g
-let gain = (v(outp) - v(outn)) / (v({open_pins[-2]}) - v({open_pins[-1]}))
-let admittance = (i(vprobe_p) - i(vprobe_n)) / (v({open_pins[-2]}) - v({open_pins[-1]}))
-let gain_re = real(gain)
-let gain_im = imag(gain)
-let admittance_re = real(admittance)
-let admittance_im = imag(admittance)
-wrdata ota.txt gain_re gain_im admittance_re admittance_im
-.endc
-.end
-"""
-
 
 def interpolate(frequency, values, at):
     return np.interp(math.log10(at), np.log10(frequency), values)
@@ -337,213 +337,298 @@ def ota_figures(folder):
         "phase_crossover": phase_crossover,
         "gain_1mhz": gain_at,
         "phase_1mhz": interpolate(frequency, phase, FREQUENCY),
-        "input_capacitance": input_admittance.imag / OMEGA,
+        "input_capacitance": input_admittance.imag / (2 * math.pi * FREQUENCY),
         "input_conductance": input_admittance.real,
     }
 
 
-# array
-
-def one_point_deck(head, lines, prints, names):
-    deck = head + "\n".join(lines) + f"""
-
-.control
-ac lin 1 {FREQUENCY} {FREQUENCY}
-{chr(10).join(prints)}
-print {' '.join(names)}
-.endc
-.end
-"""
-    return deck, names
-
-
-def array_deck(head, array_pins, sum_voltage, out_voltage):
-    bias = {"in": INPUT_CM, "sum": sum_voltage, "out": out_voltage, "vss": 0.0}
-    bias.update({segment: sum_voltage for segment in SEGMENTS})
-
-    # one copy for each lead driven; the current that the lead's partner takes
-    # is the capacitance between them
-    runs = {segment: (segment, "in") for segment in SEGMENTS}
-    runs.update({"cf": ("out", "sum"), "direct": ("in", "sum")})
-    lines = []
-    prints = []
-    for run, (driven, sensed) in runs.items():
-        nodes = []
-        for pin in array_pins:
-            node = f"{run}_{pin}" if pin != "vss" else "0"
-            nodes.append(node)
-            if pin == "vss":
-                continue
-            alternating = " ac 1" if pin == driven else ""
-            lines.append(f"v{run}_{pin} {node} 0 dc {bias[pin]}{alternating}")
-        lines.append(f"x{run} {' '.join(nodes)} vga_array")
-        prints.append(f"let {run}_c = imag(i(v{run}_{sensed})) / {OMEGA}")
-    return one_point_deck(head, lines, prints, [f"{run}_c" for run in runs])
-
-
-# summing node
-
-def side_deck(head, side, vdd, sum_voltage, out_voltage):
-    lines = [side, "", f"vsupply vdd 0 {vdd}", f"vcm vcm 0 {VCM}"]
-    prints = []
-    for code in CODES:
-        levels = ["vdd" if code >= k else "0" for k in (1, 2, 3)]
-        lines.append(f"vsum{code} sum{code} 0 dc {sum_voltage} ac 1")
-        lines.append(f"vin{code} in{code} 0 dc {INPUT_CM}")
-        lines.append(f"vout{code} out{code} 0 dc {out_voltage}")
-        lines.append(f"xside{code} in{code} sum{code} out{code} vdd 0 vcm {' '.join(levels)} 0 side")
-        # what the driven node loses, less the input and feedback paths
-        prints.append(f"let other{code}_c = imag(-i(vsum{code}) - i(vin{code}) - i(vout{code})) / {OMEGA}")
-    return one_point_deck(head, lines, prints, [f"other{code}_c" for code in CODES])
-
-
 # feedback
 
-def feedback_deck(head, feedback_pins, vdd, sum_voltage, out_voltage):
-    # Each resistance is the slope between two points either side of the
-    # operating point, so the fast switch's gate current cancels.
-    lines = [f"vsupply vdd 0 {vdd}"]
-    for mode, gate in (("normal", "0"), ("fast", "vdd")):
-        for sign, step in (("up", DC_STEP), ("down", -DC_STEP)):
-            run = f"{mode}_{sign}"
-            nodes = {"vss": "0", "sum": f"{run}_sum", "out": f"{run}_out", "fast": gate}
-            lines.append(f"v{run}_sum {run}_sum 0 {sum_voltage}")
-            lines.append(f"v{run}_out {run}_out 0 {out_voltage + step}")
-            lines.append(f"x{run} {' '.join(nodes[pin] for pin in feedback_pins)} vga_feedback")
-    deck = head + "\n".join(lines) + f"""
+def rf_body(self_low, transfer_low, self_high):
+    """Body capacitance and piece count of rf from its admittances.
 
-.control
-op
-let normal_r = {2 * DC_STEP} / (i(vnormal_down_out) - i(vnormal_up_out))
-let fast_r = {2 * DC_STEP} / (i(vfast_down_out) - i(vfast_up_out))
-print normal_r fast_r
-.endc
-.end
-"""
-    return deck, ["normal_r", "fast_r"]
+    Far below the pieces' corner, a ladder of n pieces driven at one end and
+    held at the other takes body (1/3 + 1/(6 n^2)) plus what else is on the
+    driven end, and passes body (1 - 1/n^2) / 6 to the held end. Far above it,
+    the driven end keeps body / (2 n) and the rest. The ratio of the first
+    difference to the transfer is (2n - 1) / (n + 1).
+    """
+    if not transfer_low > 0 or not self_low > self_high > 0:
+        raise BenchError(f"rf's admittances fit no ladder: {self_low:g}, {transfer_low:g}, {self_high:g} F")
+    ratio = (self_low - self_high) / transfer_low
+    if not 0.5 <= ratio < 2:
+        raise BenchError(f"rf's admittances fit no ladder: ratio {ratio:g}")
+    pieces = (1 + ratio) / (2 - ratio)
+    body = 6 * transfer_low / (1 - 1 / pieces ** 2) if pieces > 1 else 6 * transfer_low
+    return body, pieces
 
 
-# transistor channel at 1 mhz, as the ac bench runs it
+# response reading
 
-def channel_deck(head, channel_text, vdd):
-    # the ac bench's own lane, so that both benches load the channel alike
-    lanes = subcircuits(AC_BENCH.read_text())
-    if "ac_lane" not in lanes:
-        raise BenchError(f"{AC_BENCH.name} defines no ac_lane")
-    lane_pins = lanes["ac_lane"][0]
-    if lane_pins != ["vdd", "en1", "en2", "en4", "outp", "outn"]:
-        raise BenchError(f"ac_lane's pins are not those this bench drives: {' '.join(lane_pins)}")
-    rows = []
+def response_at(frequency, response, at):
+    """Gain in dB and phase in degrees of a complex response, between its points."""
+    magnitude = 20 * np.log10(np.abs(response))
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{at:g} Hz lies outside the response")
+    return interpolate(frequency, magnitude, at), interpolate(frequency, phase, at)
+
+
+def falling_through(frequency, magnitude, level, after):
+    """First frequency above after where the gain falls through level."""
+    for k in range(1, len(frequency)):
+        if frequency[k] > after and magnitude[k - 1] >= level > magnitude[k]:
+            x = np.log10(frequency[k - 1:k + 1])
+            return 10 ** np.interp(level, magnitude[k - 1:k + 1][::-1], x[::-1])
+    raise BenchError(f"the gain never falls through {level:.3f} dB above {after:g} Hz")
+
+
+def rising_through(frequency, magnitude, level, before):
+    """Last frequency below before where the gain rises through level."""
+    for k in range(len(frequency) - 1, 0, -1):
+        if frequency[k] <= before and magnitude[k - 1] < level <= magnitude[k]:
+            x = np.log10(frequency[k - 1:k + 1])
+            return 10 ** np.interp(level, magnitude[k - 1:k + 1], x)
+    raise BenchError(f"the gain never rises through {level:.3f} dB below {before:g} Hz")
+
+
+def channel_figures(folder):
+    """Gain and phase at 1 MHz, bandwidth and both corners of the transistor channel at every code.
+
+    The bandwidth and the normal corner are where the gain is 3 dB below its 1 MHz
+    value, as the ac bench takes them. In fast mode the 1 MHz gain lies on the
+    high-pass skirt, so the fast corner is where the fast-mode gain rises through
+    3 dB below the normal 1 MHz gain, under the fast-mode response's peak.
+    """
+    data = read_columns(folder / "channel.txt", 17)
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise BenchError("channel.txt: frequency does not rise")
+    figures = {"gain": [], "phase": [], "bandwidth": [], "highpass": [], "highpass_fast": []}
     for code in CODES:
-        levels = ["vdd" if code >= k else "0" for k in (1, 2, 3)]
-        rows.append(f"xlane{code} vdd {' '.join(levels)} out{code}p out{code}n ac_lane")
-    prints = "\n".join(f"let channel{code}_db = vdb(out{code}p, out{code}n)" for code in CODES)
-    names = " ".join(f"channel{code}_db" for code in CODES)
-    deck = head + f"""{channel_text}
-
-vsupply vdd 0 {vdd}
-
-{lanes["ac_lane"][2]}
-
-{chr(10).join(rows)}
-
-.control
-ac lin 1 {FREQUENCY} {FREQUENCY}
-{prints}
-print {names}
-.endc
-.end
-"""
-    return deck, [f"channel{code}_db" for code in CODES]
+        normal = data[:, 1 + 2 * code] + 1j * data[:, 2 + 2 * code]
+        fast = data[:, 9 + 2 * code] + 1j * data[:, 10 + 2 * code]
+        if np.any(np.abs(normal) == 0) or np.any(np.abs(fast) == 0):
+            raise BenchError(f"channel.txt: code {code} has a zero gain")
+        gain, phase = response_at(frequency, normal, FREQUENCY)
+        magnitude = 20 * np.log10(np.abs(normal))
+        fast_magnitude = 20 * np.log10(np.abs(fast))
+        figures["gain"].append(gain)
+        figures["phase"].append(phase)
+        figures["bandwidth"].append(falling_through(frequency, magnitude, gain - 3, FREQUENCY))
+        figures["highpass"].append(rising_through(frequency, magnitude, gain - 3, FREQUENCY))
+        peak = frequency[np.argmax(fast_magnitude)]
+        figures["highpass_fast"].append(rising_through(frequency, fast_magnitude, gain - 3, peak))
+    return figures
 
 
 # model
 
 def write_parameters(folder, parameters):
-    lines = [f"localparam real {name} = {value:.9e};" for name, value in parameters.items()]
+    lines = []
+    for name, value in parameters.items():
+        if name == "RF_PIECES":
+            lines.append(f"localparam int {name} = {int(value)};")
+        else:
+            lines.append(f"localparam real {name} = {value:.9e};")
     (folder / PARAMETER_FILE).write_text("\n".join(lines) + "\n")
 
 
-def model_gains(folder):
-    program = folder / "vga_model_ac_tb.vvp"
-    compile_command = ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(program),
-                       str(TESTBENCH), str(MODEL)]
-    for command in (compile_command, ["vvp", "-n", str(program)]):
+def fit_tone(path):
+    """Complex gain of a lane's record: sine, cosine, offset and slope fitted to its input and output."""
+    lines = path.read_text().splitlines() if path.is_file() else []
+    if not lines or not lines[0].startswith("frequency "):
+        raise BenchError(f"{path.name}: no frequency line")
+    try:
+        frequency = float(lines[0].split()[1])
+    except (IndexError, ValueError):
+        raise BenchError(f"{path.name}: the frequency line is garbled") from None
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise BenchError(f"{path.name}: a row is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 40:
+        raise BenchError(f"{path.name}: expected 3 columns and at least 40 rows")
+    if not np.all(np.isfinite(data)) or not frequency > 0 or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path.name}: a value is not finite or time does not rise")
+    time = data[:, 0]
+    if (time[-1] - time[0]) * frequency < 0.9:
+        raise BenchError(f"{path.name}: the record holds less than a cycle")
+    angle = 2 * math.pi * frequency * time
+    middle = 0.5 * (time[0] + time[-1])
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(time), (time - middle) * frequency])
+    phasors = []
+    for column in (1, 2):
+        solution = np.linalg.lstsq(basis, data[:, column], rcond=None)[0]
+        phasors.append(complex(solution[0], -solution[1]))
+    if abs(phasors[0]) == 0:
+        raise BenchError(f"{path.name}: the input holds no tone")
+    return frequency, phasors[1] / phasors[0]
+
+
+class Model:
+    """The model in Icarus at its own step and at the coarse one."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.programs = {}
+        for step in (STEP_NS, COARSE_STEP_NS):
+            program = folder / f"vga_model_ac_tb_{step:g}ns.vvp"
+            self.command(["iverilog", "-g2012", "-Wall", f"-DSTEP_NS={step!r}", "-I", str(folder),
+                          "-o", str(program), str(TESTBENCH), str(MODEL)], "iverilog")
+            self.programs[step] = program
+
+    def command(self, command, name):
         try:
-            result = subprocess.run(command, capture_output=True, text=True, timeout=ICARUS_MINUTES * 60)
+            result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True,
+                                    timeout=ICARUS_MINUTES * 60)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{command[0]} ran past {ICARUS_MINUTES} minutes") from None
         log = result.stdout + result.stderr
-        (folder / f"{command[0]}.log").write_text(log)
-        if result.returncode != 0:
-            raise BenchError(f"{command[0]} exited with {result.returncode}; see {command[0]}.log")
-    gains = {}
-    for line in log.splitlines():
-        match = re.match(rf"^model_gain_db_code(\d) = ({NUMBER})$", line.strip())
-        if match:
-            gains[int(match.group(1))] = float(match.group(2))
-    if sorted(gains) != list(CODES) or not all(math.isfinite(value) for value in gains.values()):
-        raise BenchError("the model's bench did not print a gain for every code; see vvp.log")
-    return [gains[code] for code in CODES]
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0 or "error" in log.lower() or "fatal" in log.lower():
+            raise BenchError(f"{command[0]} failed; see {name}.log")
+
+    def gains(self, frequencies, fast=False, step=STEP_NS, settle_ns=3000.0, cycles=6):
+        """Complex gain of every code, each at its own frequency."""
+        for code in CODES:
+            (self.folder / f"lane{code}.txt").unlink(missing_ok=True)
+        arguments = [f"+frequency{code}={float(frequency)!r}" for code, frequency in zip(CODES, frequencies)]
+        arguments += [f"+fast={int(fast)}", f"+settle_ns={float(settle_ns)!r}", f"+cycles={int(cycles)}"]
+        self.command(["vvp", "-n", str(self.programs[step])] + arguments, "vvp")
+        gains = []
+        for code, frequency in zip(CODES, frequencies):
+            measured, gain = fit_tone(self.folder / f"lane{code}.txt")
+            if not math.isclose(measured, frequency, rel_tol=1e-9):
+                raise BenchError(f"lane {code} ran at {measured:g} Hz, not {frequency:g} Hz")
+            gains.append(gain)
+        return gains
+
+
+def find_crossings(measure, guesses, levels, rising):
+    """Frequencies where each code's gain in dB passes its level, by secant steps in log frequency.
+
+    rising says whether the gain rises with frequency there (a high-pass corner)
+    or falls (a bandwidth).
+    """
+    direction = 1.0 if rising else -1.0
+    points = [[] for _ in CODES]
+    frequencies = list(guesses)
+    for _ in range(CROSSING_RUNS):
+        gains = measure(frequencies)
+        done = True
+        for code in CODES:
+            error = 20 * math.log10(abs(gains[code])) - levels[code]
+            points[code].append((math.log10(frequencies[code]), error))
+            if abs(error) > CROSSING_TOLERANCE_DB:
+                done = False
+        if done:
+            return frequencies
+        for code in CODES:
+            x, error = points[code][-1]
+            if abs(error) <= CROSSING_TOLERANCE_DB:
+                continue
+            # 10 dB a decade, a first-order section at its corner, until two
+            # points give a slope of the right sign
+            slope = 10 * direction
+            if len(points[code]) > 1:
+                x0, error0 = points[code][-2]
+                if x != x0 and (error - error0) / (x - x0) * direction > 1:
+                    slope = (error - error0) / (x - x0)
+            frequencies[code] = 10 ** (x + max(-0.5, min(0.5, -error / slope)))
+    raise BenchError(f"no crossing within {CROSSING_RUNS} runs of the model: {points}")
+
+
+def model_figures(model, parameters):
+    """The model's figures at every code, each from its own runs."""
+    connected = [parameters["C1A"], parameters["C1A"] + parameters["C1B"],
+                 parameters["C1A"] + parameters["C1B"] + parameters["C2"],
+                 parameters["C1A"] + parameters["C1B"] + parameters["C2"] + parameters["C4"]]
+    reference = model.gains([FREQUENCY] * 4)
+    gain = [20 * math.log10(abs(value)) for value in reference]
+    phase = [math.degrees(np.angle(value)) for value in reference]
+
+    coarse = model.gains([FREQUENCY] * 4, step=COARSE_STEP_NS)
+    coarse_error = max(abs(20 * math.log10(abs(value)) - g) for value, g in zip(coarse, gain))
+    if coarse_error > COARSE_AGREEMENT_DB:
+        raise BenchError(f"the model at {COARSE_STEP_NS} ns is {coarse_error:.4f} dB off its own step at 1 MHz")
+
+    # starting points from the model's own loop and feedback, refined on its runs
+    levels = [g - 3 for g in gain]
+    loop = [parameters["F_UNITY"] * parameters["CF"] / (parameters["CF"] + c + parameters["CP"]) for c in connected]
+    bandwidth = find_crossings(lambda f: model.gains(f, settle_ns=300.0, cycles=20), loop, levels, False)
+
+    rc = parameters["RF"] * parameters["CF"]
+    fast_rc = parameters["RFAST"] * parameters["CF"]
+    highpass_fast = find_crossings(
+        lambda f: model.gains(f, fast=True, settle_ns=20e9 * fast_rc, cycles=5),
+        [1 / (2 * math.pi * fast_rc)] * 4, levels, True)
+    highpass = find_crossings(
+        lambda f: model.gains(f, step=COARSE_STEP_NS, settle_ns=8e9 * rc, cycles=2),
+        [1 / (2 * math.pi * rc)] * 4, levels, True)
+    return {"gain": gain, "phase": phase, "bandwidth": bandwidth, "highpass": highpass,
+            "highpass_fast": highpass_fast, "coarse_error": coarse_error}
 
 
 def main():
     header, netlist, folder, vdd = environment()
     write_spiceinit(header, folder)
     cells, added, library = cell_library(netlist, folder)
-    channel_text, _, side, opened, open_pins = channel_parts(cells)
-    head = deck_head("Ladrix model: {}", header, netlist, library)
+    channel_text, side, opened = channel_parts(cells)
+    lane, fast_lane = lanes()
+    write_includes(folder, header, netlist, library, [channel_text, side, opened, lane, fast_lane])
+    write_operating(folder, vdd)
     if added:
         print(f"from the schematic: {' '.join(added)}")
 
     # ota open loop in the channel, at its operating point
-    operating = ngspice(folder, "ota", ota_deck(head.format("ota with its channel load"), opened, open_pins, vdd),
-                        ["sum_p_v", "sum_n_v", "outp_v", "outn_v"])
+    operating = ngspice(folder, "ota", ["sum_p_v", "sum_n_v", "outp_v", "outn_v"])
     sum_voltage = 0.5 * (operating["sum_p_v"] + operating["sum_n_v"])
     out_voltage = 0.5 * (operating["outp_v"] + operating["outn_v"])
+    write_operating(folder, vdd, sum_voltage, out_voltage)
     ota = ota_figures(folder)
 
-    deck, wanted = array_deck(head.format("array capacitances"), cells["vga_array"][0], sum_voltage, out_voltage)
-    array = ngspice(folder, "array", deck, wanted)
-
-    deck, wanted = side_deck(head.format("summing node"), side, vdd, sum_voltage, out_voltage)
-    summing = ngspice(folder, "summing", deck, wanted)
-
-    deck, wanted = feedback_deck(head.format("feedback resistors"), cells["vga_feedback"][0], vdd,
-                                 sum_voltage, out_voltage)
-    feedback = ngspice(folder, "feedback", deck, wanted)
-
-    deck, wanted = channel_deck(head.format("channel at 1 MHz"), channel_text, vdd)
-    channel = ngspice(folder, "channel", deck, wanted)
-    channel_gains = [channel[f"channel{code}_db"] for code in CODES]
+    array = ngspice(folder, "array", [f"{run}_c" for run in SEGMENTS + ("direct",)])
+    summing = ngspice(folder, "summing", [f"{kind}{code}_c" for kind in ("other", "feedback") for code in CODES]
+                      + ["input0_c", "input3_c"])
+    feedback = ngspice(folder, "feedback", ["normal_r", "fast_r", "self_low_c", "transfer_low_c", "self_high_c"])
+    ngspice(folder, "channel", ["points"])
+    channel = channel_figures(folder)
 
     # parameters
     cp_codes = [summing[f"other{code}_c"] + ota["input_capacitance"] for code in CODES]
+    cf_codes = [summing[f"feedback{code}_c"] for code in CODES]
     rf = feedback["normal_r"]
     fast = feedback["fast_r"]
     if not 0 < fast < rf:
         raise BenchError(f"the fast branch does not lower the feedback resistance: {fast:g} against {rf:g}")
+    body, pieces = rf_body(feedback["self_low_c"], feedback["transfer_low_c"], feedback["self_high_c"])
     parameters = {
         # the direct coupling from in to sum is always connected, so it goes with the first unit
         "C1A": array["x1a_c"] + array["direct_c"],
         "C1B": array["x1b_c"],
         "C2": array["x2_c"],
         "C4": array["x4_c"],
-        "CF": array["cf_c"],
+        "CF": sum(cf_codes) / len(cf_codes),
         "CP": sum(cp_codes) / len(cp_codes),
+        "C_INPUT": 0.5 * (summing["input0_c"] + summing["input3_c"]),
+        "R_SOURCE": SOURCE_RESISTANCE,
         "A0": ota["gain_dc"],
         "F_UNITY": ota["gain_unity"],
         "F_P2": ota["pole2"],
         "RF": rf,
+        "RF_BODY": body,
+        "RF_PIECES": round(pieces),
         "RFAST": rf * fast / (rf - fast),
         "OFFSET": operating["outp_v"] - operating["outn_v"],
         "CM_ERROR": out_voltage - VCM,
     }
-    for name in ("C1A", "C1B", "C2", "C4", "CF", "CP"):
+    for name in ("C1A", "C1B", "C2", "C4", "CF", "CP", "C_INPUT"):
         if parameters[name] <= 0:
             raise BenchError(f"{name} measured as {parameters[name]:g} F")
     write_parameters(folder, parameters)
-    model = model_gains(folder)
+    model = model_figures(Model(folder), parameters)
 
     figures = [
         ("ota_gain_db", 20 * math.log10(ota["gain_dc"])),
@@ -561,18 +646,29 @@ def main():
         ("c4_ff", parameters["C4"] * 1e15),
         ("cf_ff", parameters["CF"] * 1e15),
         ("cp_ff", parameters["CP"] * 1e15),
+        ("c_input_ff", parameters["C_INPUT"] * 1e15),
     ]
+    figures += [(f"cf_code{code}_ff", cf_codes[code] * 1e15) for code in CODES]
     figures += [(f"cp_code{code}_ff", cp_codes[code] * 1e15) for code in CODES]
     figures += [
         ("rf_mohm", rf / 1e6),
+        ("rf_body_ff", body * 1e15),
+        ("rf_end_ff", body / (2 * pieces) * 1e15),
+        ("rf_pieces", pieces),
         ("rfast_kohm", parameters["RFAST"] / 1e3),
         ("sum_v", sum_voltage),
         ("offset_mv", parameters["OFFSET"] * 1e3),
         ("cm_error_mv", parameters["CM_ERROR"] * 1e3),
+        ("coarse_step_error_db", model["coarse_error"]),
     ]
-    figures += [("model_gain_db", value) for value in model]
-    figures += [("channel_gain_db", value) for value in channel_gains]
-    figures += [("model_error_db", abs(a - b)) for a, b in zip(model, channel_gains)]
+    for name, scale, unit in (("gain", 1, "db"), ("phase", 1, "deg"), ("bandwidth", 1e-6, "mhz"),
+                              ("highpass", 1e-3, "khz"), ("highpass_fast", 1e-3, "khz")):
+        figures += [(f"model_{name}_{unit}", value * scale) for value in model[name]]
+        figures += [(f"channel_{name}_{unit}", value * scale) for value in channel[name]]
+    figures += [("model_error_db", abs(a - b)) for a, b in zip(model["gain"], channel["gain"])]
+    figures += [("model_phase_error_deg", abs(a - b)) for a, b in zip(model["phase"], channel["phase"])]
+    for name in ("bandwidth", "highpass", "highpass_fast"):
+        figures += [(f"model_{name}_error_pct", abs(a / b - 1) * 100) for a, b in zip(model[name], channel[name])]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

@@ -1,22 +1,30 @@
 `timescale 1ns / 1ps
 
 module vga_channel_model #(
-    // defaults from the model bench at tt
-    // array, one side
+    // defaults from the model bench at tt, but for an ideal Rf and an input
+    // driven from no resistance, which the model bench sets
+    // array, one side; CF is all that couples the summing node to the output
     parameter real C1A = 0.502e-12,
     parameter real C1B = 0.502e-12,
     parameter real C2 = 1.003e-12,
     parameter real C4 = 2.007e-12,
-    parameter real CF = 0.501e-12,
+    parameter real CF = 0.503e-12,
     parameter real CP = 1.93e-12,
+
+    // input node, every unit and its wiring, behind the source's resistance
+    parameter real C_INPUT = 4.08e-12,
+    parameter real R_SOURCE = 0.0,
 
     // ota with its channel load, F_UNITY as A0 times the first pole
     parameter real A0 = 1070.0,
     parameter real F_UNITY = 339e6,
     parameter real F_P2 = 266e6,
 
-    // feedback, one side
+    // feedback, one side: Rf in RF_PIECES pieces, with half of each piece's
+    // share of RF_BODY at either end of it
     parameter real RF = 22e6,
+    parameter real RF_BODY = 0.0,
+    parameter int  RF_PIECES = 8,
     parameter real RFAST = 200e3,
 
     // output offset and common-mode error at dc
@@ -39,6 +47,7 @@ module vga_channel_model #(
 
     localparam real PI = 3.141592653589793;
     localparam real STEP = STEP_NS * 1e-9;
+    localparam int  NODES = RF_BODY > 0.0 ? RF_PIECES - 1 : 0;
 
     // All voltages below are differential. The summing node fed from inp
     // returns its feedback from outn, so the half circuit's output is the
@@ -47,18 +56,25 @@ module vga_channel_model #(
     localparam real VSUM = -OFFSET;
 
     real vin;
+    real vsum;
     real charge;
     real connected;
     real ideal;
-    real beta;
     real vout;
+
+    // rf's inner nodes, numbered from the summing-node end
+    real rf_node [0:RF_PIECES];
+
+    int rf_steps;
+    int rf_count;
 
     logic [2:0] enabled;
     logic [2:0] was_enabled;
 
-    // second-order low-pass, bilinear, transposed direct form II
-    real b0, b1, b2, a1, a2;
-    real state1, state2;
+    // closed-loop low-pass, bilinear, transposed direct form II
+    real b [0:3];
+    real a [0:3];
+    real state [0:3];
 
     function automatic real segment_capacitance(input logic [2:0] enables);
         return C1A + (enables[0] ? C1B : 0.0) + (enables[1] ? C2 : 0.0) + (enables[2] ? C4 : 0.0);
@@ -69,48 +85,119 @@ module vga_channel_model #(
         return capacitance * (VSUM - input_voltage) + CP * VSUM;
     endfunction
 
-    // closed loop A0 beta / ((1 + s/wa)(1 + s/wp2) + A0 beta), wa = w_unity / A0
-    task automatic set_lowpass(input real feedback);
-        real wa, wp2, k, d2, d1, d0, n0, norm;
-        wa  = 2.0 * PI * F_UNITY / A0;
-        wp2 = 2.0 * PI * F_P2;
-        k   = 2.0 / STEP;
-        d2  = 1.0 / (wa * wp2);
-        d1  = 1.0 / wa + 1.0 / wp2;
-        d0  = 1.0 + A0 * feedback;
-        n0  = A0 * feedback;
-        norm = d2 * k * k + d1 * k + d0;
-        b0 = n0 / norm;
-        b1 = 2.0 * n0 / norm;
-        b2 = n0 / norm;
-        a1 = (2.0 * d0 - 2.0 * d2 * k * k) / norm;
-        a2 = (d2 * k * k - d1 * k + d0) / norm;
+    // coefficient of 1/z^index in (1 - 1/z)^power (1 + 1/z)^(order - power)
+    function automatic real expansion(input int power, input int order, input logic [1:0] index);
+        real term [0:3];
+        term[0] = 1.0;
+        for (int i = 1; i <= 3; i++) term[i] = 0.0;
+        for (int n = 0; n < order; n++)
+            for (int i = 3; i >= 1; i--)
+                term[i] = term[i] + ((n < power) ? -term[i - 1] : term[i - 1]);
+        return term[index];
+    endfunction
+
+    // The source's resistance with the input node's capacitance gives a pole at
+    // t1 = R_SOURCE C_INPUT and lifts the feedback factor to
+    // beta (1 + s t1) / (1 + s t2), t2 = R_SOURCE (C_INPUT - Cc^2 / (Cc + CF + CP)).
+    // Through the ota, A0 / ((1 + s/wa)(1 + s/wp2)), the channel's low-pass is
+    // A0 beta / ((1 + s/wa)(1 + s/wp2)(1 + s t2) + A0 beta (1 + s t1)).
+    task automatic set_lowpass(input real capacitance);
+        real total, beta, t1, t2, wa, wp2, k, gain;
+        real d [0:3];
+        int  order;
+        total = capacitance + CF + CP;
+        beta  = CF / total;
+        t1    = R_SOURCE * C_INPUT;
+        t2    = R_SOURCE * (C_INPUT - capacitance * capacitance / total);
+        wa    = 2.0 * PI * F_UNITY / A0;
+        wp2   = 2.0 * PI * F_P2;
+        gain  = A0 * beta;
+        d[0] = 1.0 + gain;
+        d[1] = 1.0 / wa + 1.0 / wp2 + t2 + gain * t1;
+        d[2] = 1.0 / (wa * wp2) + t2 * (1.0 / wa + 1.0 / wp2);
+        d[3] = t2 / (wa * wp2);
+
+        // s = k (1 - 1/z) / (1 + 1/z); the order drops where d[3] is zero
+        order = (d[3] == 0.0) ? 2 : 3;
+        k = 2.0 / STEP;
+        for (int i = 0; i <= 3; i++) a[i] = 0.0;
+        for (int power = 0; power <= order; power++)
+            for (int i = 0; i <= 3; i++) a[i] += d[power] * (k ** power) * expansion(power, order, 2'(i));
+        for (int i = 0; i <= 3; i++) b[i] = gain * expansion(0, order, 2'(i)) / a[0];
+        for (int i = 3; i >= 0; i--) a[i] = a[i] / a[0];
     endtask
 
     function automatic real lowpass(input real x);
         real y;
-        y = b0 * x + state1;
-        state1 = b1 * x - a1 * y + state2;
-        state2 = b2 * x - a2 * y;
+        y = b[0] * x + state[1];
+        state[1] = b[1] * x - a[1] * y + state[2];
+        state[2] = b[2] * x - a[2] * y + state[3];
+        state[3] = b[3] * x - a[3] * y;
         return y;
     endfunction
+
+    // the filter's state at rest with input x and output y
+    task automatic rest_lowpass(input real x, input real y);
+        state[3] = b[3] * x - a[3] * y;
+        state[2] = b[2] * x - a[2] * y + state[3];
+        state[1] = b[1] * x - a[1] * y + state[2];
+    endtask
+
+    // current that Rf and, while fast is high, Rfast bring to the summing node
+    function automatic real feedback_current(input real sum_voltage, input real out_voltage);
+        real current;
+        current = (fast === 1'b1) ? (out_voltage - sum_voltage) / RFAST : 0.0;
+        if (NODES == 0) return current + (out_voltage - sum_voltage) / RF;
+        rf_node[0] = sum_voltage;
+        rf_node[RF_PIECES] = out_voltage;
+        return current + (rf_node[1] - rf_node[0]) * RF_PIECES / RF;
+    endfunction
+
+    // Each inner node carries its share RF_BODY / RF_PIECES and moves by the
+    // currents of the two pieces beside it. The nodes move once every rf_steps
+    // steps, a hundredth of a piece's own time constant, because they cost
+    // most of the model's time when they move at every step.
+    task automatic move_rf_nodes(input real interval);
+        real previous, present;
+        previous = rf_node[0];
+        for (int i = 1; i <= NODES; i++) begin
+            present = rf_node[i];
+            rf_node[i] += interval * (RF_PIECES / RF) * (previous - 2.0 * present + rf_node[i + 1])
+                        / (RF_BODY / RF_PIECES);
+            previous = present;
+        end
+    endtask
 
     assign enabled = {en4 === 1'b1, en2 === 1'b1, en1 === 1'b1};
 
     initial begin
+        if (RF_PIECES < 1)
+            $fatal(1, "vga_channel_model: rf needs at least one piece");
+        rf_steps = 1;
+        if (NODES > 0) begin
+            rf_steps = $rtoi(0.01 * (RF / RF_PIECES) * (RF_BODY / RF_PIECES) / STEP);
+            if (rf_steps < 1) rf_steps = 1;
+            // explicit steps on rf's nodes need a step well inside a piece's own time constant
+            if (STEP > 0.1 * (RF / RF_PIECES) * (RF_BODY / RF_PIECES))
+                $fatal(1, "vga_channel_model: a step of %g ns is too long for rf's pieces", STEP_NS);
+        end
+        rf_count = 0;
+
         vin         = 0.0;
         was_enabled = 3'b000;
         connected   = segment_capacitance(was_enabled);
-        charge      = rest_charge(connected, vin);
-        beta        = CF / (CF + connected + CP);
-        set_lowpass(beta);
-        ideal  = VSUM;
-        vout   = VSUM * A0 * beta / (1.0 + A0 * beta);
-        state2 = b2 * ideal - a2 * vout;
-        state1 = b1 * ideal - a1 * vout + state2;
-        vout   = -vout;
-        voutp  = 0.0;
-        voutn  = 0.0;
+        vsum        = VSUM;
+        set_lowpass(connected);
+
+        // at rest no current flows in Rf, so the output stands at the summing
+        // node and the ideal output above it by the loop's dc gain
+        vout   = VSUM;
+        ideal  = VSUM * (1.0 + a[1] + a[2] + a[3]) / (b[0] + b[1] + b[2] + b[3]);
+        charge = rest_charge(connected, vin) - CF * (ideal - VSUM);
+        rest_lowpass(ideal, vout);
+        for (int i = 0; i <= RF_PIECES; i++) rf_node[i] = VSUM;
+        voutp = 0.0;
+        voutn = 0.0;
 
         forever begin
             #(STEP_NS);
@@ -123,35 +210,35 @@ module vga_channel_model #(
                 charge    += (segment_capacitance(enabled & ~was_enabled) - C1A) * (0.0 - vin);
                 charge    -= (segment_capacitance(was_enabled & ~enabled) - C1A) * (VSUM - vin);
                 connected  = segment_capacitance(enabled);
-                beta       = CF / (CF + connected + CP);
-                set_lowpass(beta);
+                set_lowpass(connected);
                 was_enabled = enabled;
             end
 
-            // Rf, and Rfast while fast is high, carry the charge to rest
-            // with the time constant R CF
-            begin
-                real resistance, settled;
-                resistance = (fast === 1'b1) ? RF * RFAST / (RF + RFAST) : RF;
-                settled    = (pd === 1'b1) ? connected * (0.0 - vin) : rest_charge(connected, vin);
-                charge += (settled - charge) * (1.0 - $exp(-STEP / (resistance * CF)));
-            end
-
-            // In power-down the clamps hold both outputs on vcm and the OTA
-            // carries no offset, so the summing nodes follow the outputs.
+            // In power-down the clamps hold both outputs on vcm, the OTA carries
+            // no offset, and the summing nodes float on their charge.
             if (pd === 1'b1) begin
-                state1 = 0.0;
-                state2 = 0.0;
-                vout   = 0.0;
+                for (int i = 1; i <= 3; i++) state[i] = 0.0;
+                vout = 0.0;
+                vsum = (charge + connected * vin) / (connected + CF + CP);
             end else begin
                 // ideal amplifier: the output balances the charge on the summing node
+                vsum  = VSUM;
                 ideal = VSUM + (connected * (VSUM - vin) + CP * VSUM - charge) / CF;
 
                 // finite loop gain and bandwidth
-                vout = -lowpass(ideal);
+                vout = lowpass(ideal);
             end
-            voutp = vcm + CM_ERROR + 0.5 * vout;
-            voutn = vcm + CM_ERROR - 0.5 * vout;
+
+            // Rf and Rfast carry charge between the output and the summing node
+            charge += STEP * feedback_current(vsum, vout);
+            rf_count++;
+            if (rf_count == rf_steps) begin
+                move_rf_nodes(rf_steps * STEP);
+                rf_count = 0;
+            end
+
+            voutp = vcm + CM_ERROR - 0.5 * vout;
+            voutn = vcm + CM_ERROR + 0.5 * vout;
         end
     end
 

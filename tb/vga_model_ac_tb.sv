@@ -5,88 +5,78 @@ module vga_model_ac_tb;
     `include "model_params.svh"
 
     localparam real PI = 3.141592653589793;
-    localparam real FREQUENCY = 1e6;
+    localparam real STEP_NS = `STEP_NS;
     localparam real AMPLITUDE = 0.01;
     localparam real INPUT_CM = 0.6;
     localparam real VCM = 0.4;
-    localparam real INPUT_STEP_NS = 0.1;
-    localparam real SAMPLE_NS = 1.0;
-    localparam int  SETTLE_CYCLES = 3;
-    localparam int  FIT_CYCLES = 10;
-    localparam real CYCLE_NS = 1e9 / FREQUENCY;
-    localparam int  SAMPLES = FIT_CYCLES * $rtoi(CYCLE_NS / SAMPLE_NS);
+    localparam int  SAMPLES_PER_CYCLE = 40;
 
-    real vinp = INPUT_CM;
-    real vinn = INPUT_CM;
     real vcm = VCM;
+    logic fast = 1'b0;
+    int finished = 0;
 
-    // Input and samples sit between the model's steps, so neither races
-    // with an update of the model.
-    initial begin
-        #(0.01);
-        forever begin
-            vinp = INPUT_CM + 0.5 * AMPLITUDE * $sin(2.0 * PI * FREQUENCY * $realtime * 1e-9);
-            vinn = INPUT_CM - 0.5 * AMPLITUDE * $sin(2.0 * PI * FREQUENCY * $realtime * 1e-9);
-            #(INPUT_STEP_NS);
-        end
-    end
-
+    // One lane a code, each with its own tone. A lane waits settle_ns, then
+    // writes its input and output over whole cycles of its tone for the fit.
     for (genvar code = 0; code < 4; code++) begin : lane
         localparam int CODE = code;
+        real vinp = INPUT_CM;
+        real vinn = INPUT_CM;
         real voutp, voutn;
+        real frequency;
 
         vga_channel_model #(
             .C1A(C1A), .C1B(C1B), .C2(C2), .C4(C4), .CF(CF), .CP(CP),
+            .C_INPUT(C_INPUT), .R_SOURCE(R_SOURCE),
             .A0(A0), .F_UNITY(F_UNITY), .F_P2(F_P2),
-            .RF(RF), .RFAST(RFAST), .OFFSET(OFFSET), .CM_ERROR(CM_ERROR)
+            .RF(RF), .RF_BODY(RF_BODY), .RF_PIECES(RF_PIECES), .RFAST(RFAST),
+            .OFFSET(OFFSET), .CM_ERROR(CM_ERROR), .STEP_NS(STEP_NS)
         ) model (
-            .en1(CODE >= 1), .en2(CODE >= 2), .en4(CODE >= 3), .fast(1'b0),
+            .en1(CODE >= 1), .en2(CODE >= 2), .en4(CODE >= 3), .fast(fast), .pd(1'b0),
             .vinp(vinp), .vinn(vinn), .vcm(vcm),
             .voutp(voutp), .voutn(voutn)
         );
 
-        // Least squares of sine, cosine, offset and slope over whole cycles.
-        // The slope takes out the start-up term, which decays through Rf CF
-        // over tens of cycles. The offset is orthogonal to the rest and drops out.
+        // the source moves half a step away from the model's updates
         initial begin
-            real phase, slope_basis, output_voltage;
-            real sin_sin, cos_cos, sin_slope, cos_slope, slope_slope;
-            real sin_out, cos_out, slope_out;
-            real slope, sine, cosine;
-            sin_sin = 0.0;
-            cos_cos = 0.0;
-            sin_slope = 0.0;
-            cos_slope = 0.0;
-            slope_slope = 0.0;
-            sin_out = 0.0;
-            cos_out = 0.0;
-            slope_out = 0.0;
-            #(SETTLE_CYCLES * CYCLE_NS + 0.035);
-            for (int k = 0; k < SAMPLES; k++) begin
-                phase = 2.0 * PI * FREQUENCY * $realtime * 1e-9;
-                slope_basis = (k - 0.5 * (SAMPLES - 1)) / SAMPLES;
-                output_voltage = voutp - voutn;
-                sin_sin += $sin(phase) * $sin(phase);
-                cos_cos += $cos(phase) * $cos(phase);
-                sin_slope += $sin(phase) * slope_basis;
-                cos_slope += $cos(phase) * slope_basis;
-                slope_slope += slope_basis * slope_basis;
-                sin_out += $sin(phase) * output_voltage;
-                cos_out += $cos(phase) * output_voltage;
-                slope_out += slope_basis * output_voltage;
-                #(SAMPLE_NS);
+            if (!$value$plusargs($sformatf("frequency%0d=%%f", CODE), frequency) || frequency <= 0.0)
+                $fatal(1, "no frequency for code %0d", CODE);
+            #(0.5 * STEP_NS);
+            forever begin
+                real tone;
+                tone = 0.5 * AMPLITUDE * $sin(2.0 * PI * frequency * $realtime * 1e-9);
+                vinp = INPUT_CM + tone;
+                vinn = INPUT_CM - tone;
+                #(STEP_NS);
             end
-            slope = (slope_out - sin_slope * sin_out / sin_sin - cos_slope * cos_out / cos_cos)
-                  / (slope_slope - sin_slope * sin_slope / sin_sin - cos_slope * cos_slope / cos_cos);
-            sine = (sin_out - sin_slope * slope) / sin_sin;
-            cosine = (cos_out - cos_slope * slope) / cos_cos;
-            $display("model_gain_db_code%0d = %.6f", CODE,
-                     20.0 * $log10($sqrt(sine * sine + cosine * cosine) / AMPLITUDE));
+        end
+
+        // Samples fall a quarter step after the model's updates, on a whole
+        // number of steps, so that none races with an update.
+        initial begin
+            real settle_ns, interval_ns;
+            int  cycles, samples, file;
+            if (!$value$plusargs("settle_ns=%f", settle_ns) || !$value$plusargs("cycles=%d", cycles))
+                $fatal(1, "settle_ns and cycles are needed");
+            #0;
+            interval_ns = STEP_NS * $ceil(1e9 / frequency / SAMPLES_PER_CYCLE / STEP_NS);
+            samples = $rtoi($ceil(cycles * 1e9 / frequency / interval_ns));
+            file = $fopen($sformatf("lane%0d.txt", CODE), "w");
+            if (file == 0) $fatal(1, "cannot write lane%0d.txt", CODE);
+            $fdisplay(file, "frequency %.12e", frequency);
+            #(STEP_NS * $ceil(settle_ns / STEP_NS) + 0.25 * STEP_NS);
+            for (int k = 0; k < samples; k++) begin
+                $fdisplay(file, "%.12e %.12e %.12e", $realtime * 1e-9, vinp - vinn, voutp - voutn);
+                #(interval_ns);
+            end
+            $fclose(file);
+            finished++;
         end
     end
 
     initial begin
-        #((SETTLE_CYCLES + FIT_CYCLES) * CYCLE_NS + 1.0);
+        int held;
+        if ($value$plusargs("fast=%d", held)) fast = held != 0;
+        wait (finished == 4);
         $finish;
     end
 

@@ -1,3 +1,4 @@
+import cmath
 import importlib.util
 import math
 import os
@@ -17,6 +18,13 @@ specification = importlib.util.spec_from_file_location("model_bench", SCRIPT)
 model_bench = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(model_bench)
 
+PARAMETERS = {
+    "C1A": 0.5e-12, "C1B": 0.5e-12, "C2": 1e-12, "C4": 2e-12, "CF": 0.5e-12, "CP": 0.0,
+    "C_INPUT": 4e-12, "R_SOURCE": 0.0,
+    "A0": 1e9, "F_UNITY": 1e15, "F_P2": 1e15,
+    "RF": 1e12, "RF_BODY": 0.0, "RF_PIECES": 1, "RFAST": 200e3, "OFFSET": 0.0, "CM_ERROR": 0.0,
+}
+
 
 def schematic_cells():
     cells = {}
@@ -25,20 +33,51 @@ def schematic_cells():
     return cells
 
 
+def icarus():
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is needed for this test")
+
+
+def run_model(folder, changes, frequencies, settle_ns=3000.0, cycles=6):
+    icarus()
+    model_bench.write_parameters(folder, dict(PARAMETERS, **changes))
+    return model_bench.Model(folder).gains(frequencies, settle_ns=settle_ns, cycles=cycles)
+
+
+def connected(code):
+    return [0.5e-12, 1e-12, 2e-12, 4e-12][code]
+
+
+# netlist reading
+
 def test_side_network_is_the_p_side_without_the_ota():
-    _, _, side, opened, open_pins = model_bench.channel_parts(schematic_cells())
+    _, side, opened = model_bench.channel_parts(schematic_cells())
     lines = side.splitlines()
     assert lines[0] == ".subckt side in sum out vdd vss vcm en1 en2 en4 fast"
     names = sorted(line.split()[0] for line in lines[1:-1])
     assert names == sorted([
         "xarray_p", "xswitch_p1a", "xswitch_p1b", "xswitch_p2", "xswitch_p4", "xfeedback_p",
-        "cwire_sum_p", "cwire_xp1a", "cwire_xp1b", "cwire_xp2", "cwire_xp4",
+        "cwire_sum_p", "cwire_inp", "cwire_xp1a", "cwire_xp1b", "cwire_xp2", "cwire_xp4",
     ])
     assert "xarray_p in sum out x1a x1b x2 x4 vss vga_array" in lines
     assert "xfeedback_p vss sum out fast vga_feedback" in lines
-    assert open_pins[-4:] == ["ota_inp", "ota_inn", "sum_p", "sum_n"]
+    assert opened.splitlines()[0].split()[-4:] == ["ota_inp", "ota_inn", "sum_p", "sum_n"]
     assert "xota vdd vss ota_inp ota_inn outp outn cmfb pbias vga_ota" in opened.splitlines()
 
+
+def test_fast_lane_holds_fast_high_and_nothing_else():
+    lane, fast = model_bench.lanes()
+    normal_lines = lane.splitlines()
+    fast_lines = fast.splitlines()
+    assert fast_lines[0] == ".subckt ac_lane_fast vdd en1 en2 en4 outp outn"
+    changed = [(a, b) for a, b in zip(normal_lines[1:], fast_lines[1:]) if a != b]
+    assert len(changed) == 1
+    words = changed[0][1].split()
+    assert words[1 + model_bench.CHANNEL_PINS.index("fast")] == "vdd"
+    assert words[1 + model_bench.CHANNEL_PINS.index("pd")] == "0"
+
+
+# ota
 
 def write_ota_table(path, frequency, gain, admittance):
     lines = [" frequency gain_re gain_im admittance_re admittance_im"]
@@ -61,18 +100,289 @@ def test_ota_fit_returns_two_poles(tmp_path):
     assert ota["input_capacitance"] == pytest.approx(capacitance, rel=1e-6)
 
 
-def test_model_bench_returns_capacitor_ratios(tmp_path):
-    if not shutil.which("iverilog"):
-        pytest.fail("iverilog is needed for this test")
-    parameters = {
-        "C1A": 0.5e-12, "C1B": 0.5e-12, "C2": 1e-12, "C4": 2e-12, "CF": 0.5e-12, "CP": 0.0,
-        "A0": 1e9, "F_UNITY": 1e15, "F_P2": 1e15, "RF": 1e12, "RFAST": 200e3, "OFFSET": 0.0, "CM_ERROR": 0.0,
-    }
-    model_bench.write_parameters(tmp_path, parameters)
-    gains = model_bench.model_gains(tmp_path)
-    expected = [20 * math.log10(units) for units in (1, 2, 4, 8)]
-    assert gains == pytest.approx(expected, abs=2e-3)
+# rf's body
 
+def ladder_admittances(resistance, body, pieces, end_extra, frequency):
+    """Driven-end and held-end currents of a ladder of pieces with half of each piece's body at its ends."""
+    s = 2j * math.pi * frequency
+    nodes = pieces + 1
+    matrix = np.zeros((nodes, nodes), complex)
+    conductance = pieces / resistance
+    for k in range(pieces):
+        for a, b in ((k, k + 1), (k + 1, k)):
+            matrix[a, a] += conductance + s * body / (2 * pieces)
+            matrix[a, b] -= conductance
+    matrix[0, 0] += s * end_extra
+    # node 0 driven at 1 V, the last node held at 0
+    inner = np.linalg.solve(matrix[1:-1, 1:-1], -matrix[1:-1, 0]) if pieces > 1 else np.array([])
+    voltages = np.concatenate([[1.0], inner, [0.0]])
+    current = matrix @ voltages
+    return current[0].imag / s.imag, current[-1].imag / s.imag
+
+
+@pytest.mark.parametrize("pieces", [8, 4])
+def test_rf_body_from_a_known_ladder(pieces):
+    resistance, body, extra = 22e6, 0.65e-12, 2e-15
+    self_low, transfer_low = ladder_admittances(resistance, body, pieces, extra, 0.1)
+    self_high, _ = ladder_admittances(resistance, body, pieces, extra, 1e11)
+    found, count = model_bench.rf_body(self_low, transfer_low, self_high)
+    assert found == pytest.approx(body, rel=1e-3)
+    assert count == pytest.approx(pieces, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [(219e-15, 0.0, 42e-15), (40e-15, 106e-15, 42e-15), (219e-15, 106e-15, float("nan")),
+                                    (219e-15, -106e-15, 42e-15), (900e-15, 106e-15, 42e-15)])
+def test_rf_body_refuses_what_fits_no_ladder(values):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.rf_body(*values)
+
+
+# transistor channel's response
+
+def write_channel_table(path, frequency, responses):
+    names = ["frequency"] + [f"{part}({lane})" for lane in range(8) for part in ("real", "imag")]
+    lines = [" ".join(names)]
+    for k, f in enumerate(frequency):
+        values = [f]
+        for response in responses:
+            values += [response[k].real, response[k].imag]
+        lines.append(" ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def band(frequency, gain, highpass, lowpass, delay=0.0):
+    s = 1j * frequency
+    return gain * (s / highpass) / (1 + s / highpass) / (1 + s / lowpass) * np.exp(-s * 2 * math.pi * delay)
+
+
+def known_channel(tmp_path, lowpass, highpass, fast_highpass):
+    frequency = np.logspace(2, 9, 561)
+    gains = [1, 2, 4, 8]
+    responses = [band(frequency, g, highpass[k], lowpass[k]) for k, g in enumerate(gains)]
+    responses += [band(frequency, g, fast_highpass[k], lowpass[k]) for k, g in enumerate(gains)]
+    write_channel_table(tmp_path / "channel.txt", frequency, responses)
+
+
+def test_channel_figures_of_first_order_sections(tmp_path):
+    lowpass = [40e6, 31e6, 27e6, 20e6]
+    highpass = [12e3, 14e3, 11e3, 13e3]
+    fast_highpass = [1.3e6, 1.6e6, 1.5e6, 1.4e6]
+    known_channel(tmp_path, lowpass, highpass, fast_highpass)
+    figures = model_bench.channel_figures(tmp_path)
+    for code in model_bench.CODES:
+        expected = band(np.array([1e6]), [1, 2, 4, 8][code], highpass[code], lowpass[code])[0]
+        assert figures["gain"][code] == pytest.approx(20 * math.log10(abs(expected)), abs=1e-3)
+        assert figures["phase"][code] == pytest.approx(math.degrees(cmath.phase(expected)), abs=0.02)
+        # -3 dB from the 1 MHz gain, which each section lowers a little
+        assert figures["bandwidth"][code] == pytest.approx(lowpass[code], rel=0.01)
+        assert figures["highpass"][code] == pytest.approx(highpass[code], rel=0.01)
+    # the fast corner is 3 dB under the normal 1 MHz gain, below the fast response's peak
+    for code in model_bench.CODES:
+        frequency = np.logspace(5, 7.5, 20001)
+        fast = 20 * np.log10(np.abs(band(frequency, [1, 2, 4, 8][code], fast_highpass[code], lowpass[code])))
+        level = figures["gain"][code] - 3
+        expected = frequency[np.nonzero(fast >= level)[0][0]]
+        assert figures["highpass_fast"][code] == pytest.approx(expected, rel=2e-3)
+        assert figures["highpass_fast"][code] > fast_highpass[code]
+
+
+def test_channel_phase_follows_a_delay(tmp_path):
+    frequency = np.logspace(2, 9, 561)
+    responses = [band(frequency, 1, 12e3, 40e6, delay=1e-9) for _ in range(8)]
+    write_channel_table(tmp_path / "channel.txt", frequency, responses)
+    figures = model_bench.channel_figures(tmp_path)
+    undelayed = math.degrees(cmath.phase(band(np.array([1e6]), 1, 12e3, 40e6)[0]))
+    assert figures["phase"][0] == pytest.approx(undelayed - 0.36, abs=0.02)
+
+
+@pytest.mark.parametrize("damage", ["missing", "text", "nan", "short row", "frequency falls", "zero gain", "no corner"])
+def test_channel_figures_refuse_garbled_input(tmp_path, damage):
+    if damage == "no corner":
+        frequency = np.logspace(2, 9, 561)
+        write_channel_table(tmp_path / "channel.txt", frequency, [np.ones_like(frequency, complex)] * 8)
+    elif damage != "missing":
+        known_channel(tmp_path, [40e6] * 4, [12e3] * 4, [1.5e6] * 4)
+        path = tmp_path / "channel.txt"
+        lines = path.read_text().splitlines()
+        if damage == "text":
+            lines[100] = lines[100].replace("e", "x", 1)
+        elif damage == "nan":
+            lines[100] = " ".join(["nan"] * 17)
+        elif damage == "short row":
+            lines[100] = " ".join(lines[100].split()[:9])
+        elif damage == "frequency falls":
+            lines[100], lines[200] = lines[200], lines[100]
+        elif damage == "zero gain":
+            words = lines[100].split()
+            words[1:3] = ["0", "0"]
+            lines[100] = " ".join(words)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((model_bench.BenchError, OSError)):
+        model_bench.channel_figures(tmp_path)
+
+
+# the model's records
+
+def write_lane(path, frequency, gain, offset=0.0, slope=0.0, count=400, header=True):
+    time = 1e-6 + np.arange(count) / (40 * frequency)
+    angle = 2 * math.pi * frequency * time
+    source = 0.01 * np.sin(angle)
+    output = abs(gain) * 0.01 * np.sin(angle + cmath.phase(gain)) + offset + slope * (time - time[0])
+    lines = [f"frequency {frequency:.12e}"] if header else []
+    lines += [f"{t:.12e} {a:.12e} {b:.12e}" for t, a, b in zip(time, source, output)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("gain", [cmath.rect(2.5, math.radians(-30)), cmath.rect(0.5, math.radians(150))])
+def test_fit_tone_returns_gain_and_phase(tmp_path, gain):
+    write_lane(tmp_path / "lane0.txt", 1.3e6, gain, offset=0.02, slope=1e3)
+    frequency, found = model_bench.fit_tone(tmp_path / "lane0.txt")
+    assert frequency == pytest.approx(1.3e6)
+    assert abs(found) == pytest.approx(abs(gain), rel=1e-6)
+    assert math.degrees(cmath.phase(found / gain)) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no header", "text", "nan", "short", "two columns", "time backwards",
+                                    "no tone"])
+def test_fit_tone_refuses_garbled_record(tmp_path, damage):
+    path = tmp_path / "lane0.txt"
+    if damage != "missing":
+        write_lane(path, 1e6, 2.0, header=damage != "no header", count=20 if damage == "short" else 400)
+        lines = path.read_text().splitlines()
+        if damage == "text":
+            lines[50] = lines[50].replace("e", "x", 1)
+        elif damage == "nan":
+            lines[50] = "nan nan nan"
+        elif damage == "two columns":
+            lines[50] = " ".join(lines[50].split()[:2])
+        elif damage == "time backwards":
+            lines[50], lines[60] = lines[60], lines[50]
+        elif damage == "no tone":
+            lines[1:] = [f"{1e-6 + k * 1e-8:.12e} 0 0" for k in range(200)]
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_tone(path)
+
+
+def test_crossings_of_a_known_response():
+    corners = [10e6, 20e6, 30e6, 45e6]
+
+    def measure(frequencies):
+        return [1 / complex(1, f / c) for f, c in zip(frequencies, corners)]
+
+    found = model_bench.find_crossings(measure, [4e6, 40e6, 15e6, 90e6], [-3.0103] * 4, rising=False)
+    assert found == pytest.approx(corners, rel=2e-3)
+
+
+def test_crossings_of_a_known_highpass():
+    corners = [12e3, 9e3, 26e3, 14e3]
+
+    def measure(frequencies):
+        return [complex(0, f / c) / complex(1, f / c) for f, c in zip(frequencies, corners)]
+
+    found = model_bench.find_crossings(measure, [40e3, 5e3, 10e3, 14e3], [-3.0103] * 4, rising=True)
+    assert found == pytest.approx(corners, rel=2e-3)
+
+
+def test_crossing_that_never_comes_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.find_crossings(lambda frequencies: [1.0] * 4, [1e6] * 4, [-3.0] * 4, rising=False)
+
+
+# the model in icarus
+
+def test_model_returns_capacitor_ratios(tmp_path):
+    gains = run_model(tmp_path, {}, [1e6] * 4, settle_ns=200.0, cycles=3)
+    for code, gain in enumerate(gains):
+        assert 20 * math.log10(abs(gain)) == pytest.approx(20 * math.log10(connected(code) / 0.5e-12), abs=2e-3)
+        assert math.degrees(cmath.phase(gain)) == pytest.approx(0.0, abs=0.05)
+
+
+def closed_loop(frequency, code, parameters):
+    """The channel's gain from the nodes of its half circuit with an ota of two poles."""
+    s = 2j * math.pi * frequency
+    p = parameters
+    amplifier = p["A0"] / ((1 + s * p["A0"] / (2 * math.pi * p["F_UNITY"])) * (1 + s / (2 * math.pi * p["F_P2"])))
+    linked = connected(code)
+    parked = p["C_INPUT"] - linked
+    if p["R_SOURCE"] == 0:
+        node = 1.0
+        summing = linked * node / (linked + p["CF"] * (1 + amplifier) + p["CP"])
+    else:
+        # input node and summing node, the output at -amplifier times the summing node
+        matrix = np.array([[1 / p["R_SOURCE"] + s * (parked + linked), -s * linked],
+                           [s * linked, -s * (linked + p["CF"] * (1 + amplifier) + p["CP"])]])
+        node, summing = np.linalg.solve(matrix, np.array([1 / p["R_SOURCE"], 0]))
+    return amplifier * summing
+
+
+FINITE = {"A0": 40.0, "F_UNITY": 80e6, "F_P2": 60e6, "CP": 0.5e-12}
+
+
+@pytest.mark.parametrize("changes", [FINITE, dict(FINITE, R_SOURCE=2e3)])
+def test_model_with_finite_gain_follows_the_closed_loop(tmp_path, changes):
+    parameters = dict(PARAMETERS, **changes)
+    for frequency in (1e6, 4e6, 12e6):
+        gains = run_model(tmp_path, changes, [frequency] * 4, settle_ns=400.0, cycles=4)
+        for code, gain in enumerate(gains):
+            expected = closed_loop(frequency, code, parameters)
+            assert 20 * math.log10(abs(gain)) == pytest.approx(20 * math.log10(abs(expected)), abs=0.02)
+            assert math.degrees(cmath.phase(gain / expected)) == pytest.approx(0.0, abs=0.3)
+
+
+def test_closed_loop_formula_tells_a0_and_sign_apart():
+    # what the test above must catch: a factor of 2 in A0, and an inverted output
+    parameters = dict(PARAMETERS, **FINITE)
+    halved = dict(parameters, A0=20.0)
+    for code in range(4):
+        right = closed_loop(1e6, code, parameters)
+        assert abs(20 * math.log10(abs(right / closed_loop(1e6, code, halved)))) > 0.2
+        assert abs(math.degrees(cmath.phase(right / -right))) > 90
+
+
+def ladder_gain(frequency, code, parameters):
+    """The ideal channel with rf as its ladder of pieces, from the ladder's nodes."""
+    s = 2j * math.pi * frequency
+    p = parameters
+    pieces = p["RF_PIECES"]
+    conductance = pieces / p["RF"]
+    inner = pieces - 1
+    matrix = np.zeros((inner, inner), complex)
+    for k in range(inner):
+        matrix[k, k] = 2 * conductance + s * p["RF_BODY"] / pieces
+        if k > 0:
+            matrix[k, k - 1] = -conductance
+        if k < inner - 1:
+            matrix[k, k + 1] = -conductance
+    drive = np.zeros(inner, complex)
+    drive[-1] = conductance
+    nodes = np.linalg.solve(matrix, drive)
+    transfer = nodes[0] * conductance
+    return connected(code) / p["CF"] / (1 + transfer / (s * p["CF"]))
+
+
+def test_rf_body_lifts_the_highpass_response(tmp_path):
+    changes = {"RF": 0.2e6, "RF_BODY": 0.6e-12, "RF_PIECES": 8}
+    parameters = dict(PARAMETERS, **changes)
+    for frequency in (1.6e6, 6e6):
+        gains = run_model(tmp_path, changes, [frequency] * 4, settle_ns=2000.0, cycles=4)
+        for code, gain in enumerate(gains):
+            expected = ladder_gain(frequency, code, parameters)
+            assert 20 * math.log10(abs(gain)) == pytest.approx(20 * math.log10(abs(expected)), abs=0.02)
+            assert math.degrees(cmath.phase(gain / expected)) == pytest.approx(0.0, abs=0.3)
+    # the body makes the peak that a plain resistor lacks
+    assert 20 * math.log10(abs(ladder_gain(6e6, 0, parameters))) > 0.5
+
+
+def test_model_refuses_a_missing_frequency(tmp_path):
+    icarus()
+    model_bench.write_parameters(tmp_path, PARAMETERS)
+    model = model_bench.Model(tmp_path)
+    with pytest.raises(model_bench.BenchError):
+        model.command(["vvp", "-n", str(model.programs[model_bench.STEP_NS]), "+settle_ns=100.0", "+cycles=2"], "vvp")
+
+
+# the whole bench
 
 def test_failed_simulation_prints_no_error_figure(tmp_path):
     if not (KIT_MODELS / "cornerMOSlv.lib").is_file():
@@ -87,4 +397,5 @@ def test_failed_simulation_prints_no_error_figure(tmp_path):
                             capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
     assert "model_error_db" not in result.stdout
+    assert "error_pct" not in result.stdout
     assert "ota" in result.stderr
