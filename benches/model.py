@@ -20,12 +20,14 @@ CHANNEL_CELLS = ("vga_bias", "vga_ota", "vga_cmfb", "vga_array", "vga_switch", "
 CHANNEL_PINS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "en1", "en2", "en4", "fast", "pd"]
 ARRAY_PINS = ["in", "sum", "out", "x1a", "x1b", "x2", "x4", "vss"]
 FEEDBACK_PINS = ["vss", "sum", "out", "fast"]
+SWITCH_PINS = ["vdd", "vss", "en", "x", "sum", "vcm"]
 LANE_PINS = ["vdd", "en1", "en2", "en4", "outp", "outn"]
 CODES = (0, 1, 2, 3)
 SEGMENTS = ("x1a", "x1b", "x2", "x4")
 FREQUENCY = 1e6
 SOURCE_RESISTANCE = 500.0
 VCM = 0.4
+BAND_GAIN = 9.0
 NGSPICE_MINUTES = 10
 ICARUS_MINUTES = 5
 
@@ -141,7 +143,7 @@ def channel_parts(cells):
     channel_pins, body, channel_text = channel["vga_channel"]
     if channel_pins != CHANNEL_PINS:
         raise BenchError(f"vga_channel's pins are not those the model decks drive: {' '.join(channel_pins)}")
-    for cell, pins in (("vga_array", ARRAY_PINS), ("vga_feedback", FEEDBACK_PINS)):
+    for cell, pins in (("vga_array", ARRAY_PINS), ("vga_feedback", FEEDBACK_PINS), ("vga_switch", SWITCH_PINS)):
         if cells[cell][0] != pins:
             raise BenchError(f"{cell}'s pins are not those the model decks drive: {' '.join(cells[cell][0])}")
 
@@ -313,19 +315,22 @@ def ota_figures(folder):
     phase_crossover = interpolate(frequency, phase, crossover)
     gain_at = 10 ** interpolate(frequency, np.log10(magnitude), FREQUENCY)
 
-    # Both poles of the model are fitted to the gain at the bench's frequency
-    # and to the unity-gain crossover. The model's F_UNITY is A0 times its
-    # first pole, so it lies above the crossover when the second pole is near.
+    # The loop crosses over where the ota's gain is 1 / beta, 6 at code 0 to 13
+    # at code 3, so the second pole is fitted to the phase in the middle of that
+    # band and the first to the gain at the bench's frequency. The model's
+    # F_UNITY is A0 times its first pole.
+    band = crossing(frequency, magnitude, BAND_GAIN)
+    band_phase = -math.radians(interpolate(frequency, phase, band))
     pole2 = math.inf
     for _ in range(50):
         ratio = (gain_dc / gain_at) ** 2 / (1 + (FREQUENCY / pole2) ** 2)
         if ratio <= 1:
             raise BenchError("the ota's gain at 1 MHz is no lower than at dc")
         pole1 = FREQUENCY / math.sqrt(ratio - 1)
-        ratio = gain_dc ** 2 / (1 + (crossover / pole1) ** 2)
-        if ratio <= 1:
-            raise BenchError("the ota falls faster than two poles allow before its crossover")
-        pole2 = crossover / math.sqrt(ratio - 1)
+        rest = band_phase - math.atan(band / pole1)
+        if not 0 < rest < math.pi / 2:
+            raise BenchError(f"the ota's phase at {band / 1e6:.3g} MHz fits no second pole")
+        pole2 = band / math.tan(rest)
 
     input_admittance = complex(np.interp(math.log10(FREQUENCY), np.log10(frequency), admittance.real),
                                np.interp(math.log10(FREQUENCY), np.log10(frequency), admittance.imag))
@@ -334,6 +339,7 @@ def ota_figures(folder):
         "gain_unity": gain_dc * pole1,
         "pole2": pole2,
         "crossover": crossover,
+        "band": band,
         "phase_crossover": phase_crossover,
         "gain_1mhz": gain_at,
         "phase_1mhz": interpolate(frequency, phase, FREQUENCY),
@@ -593,6 +599,7 @@ def main():
     summing = ngspice(folder, "summing", [f"{kind}{code}_c" for kind in ("other", "feedback") for code in CODES]
                       + ["input0_c", "input3_c"])
     feedback = ngspice(folder, "feedback", ["normal_r", "fast_r", "self_low_c", "transfer_low_c", "self_high_c"])
+    switch = ngspice(folder, "switch", ["connect_r", "park_r"])
     ngspice(folder, "channel", ["points"])
     channel = channel_figures(folder)
 
@@ -614,6 +621,8 @@ def main():
         "CP": sum(cp_codes) / len(cp_codes),
         "C_INPUT": 0.5 * (summing["input0_c"] + summing["input3_c"]),
         "R_SOURCE": SOURCE_RESISTANCE,
+        "R_CONNECT": switch["connect_r"],
+        "R_PARK": switch["park_r"],
         "A0": ota["gain_dc"],
         "F_UNITY": ota["gain_unity"],
         "F_P2": ota["pole2"],
@@ -624,9 +633,12 @@ def main():
         "OFFSET": operating["outp_v"] - operating["outn_v"],
         "CM_ERROR": out_voltage - VCM,
     }
-    for name in ("C1A", "C1B", "C2", "C4", "CF", "CP", "C_INPUT"):
+    for name in ("C1A", "C1B", "C2", "C4", "CF", "CP", "C_INPUT", "R_CONNECT", "R_PARK"):
         if parameters[name] <= 0:
-            raise BenchError(f"{name} measured as {parameters[name]:g} F")
+            raise BenchError(f"{name} measured as {parameters[name]:g}")
+    units = sum(parameters[name] for name in ("C1A", "C1B", "C2", "C4"))
+    if parameters["C_INPUT"] < units:
+        raise BenchError(f"the input node holds less than its units: {parameters['C_INPUT']:g} F")
     write_parameters(folder, parameters)
     model = model_figures(Model(folder), parameters)
 
@@ -636,6 +648,7 @@ def main():
         ("ota_p2_mhz", ota["pole2"] / 1e6),
         ("ota_crossover_mhz", ota["crossover"] / 1e6),
         ("ota_crossover_phase_deg", ota["phase_crossover"]),
+        ("ota_band_mhz", ota["band"] / 1e6),
         ("ota_gain_1mhz_db", 20 * math.log10(ota["gain_1mhz"])),
         ("ota_phase_1mhz_deg", ota["phase_1mhz"]),
         ("ota_input_ff", ota["input_capacitance"] * 1e15),
@@ -656,6 +669,8 @@ def main():
         ("rf_end_ff", body / (2 * pieces) * 1e15),
         ("rf_pieces", pieces),
         ("rfast_kohm", parameters["RFAST"] / 1e3),
+        ("connect_kohm", parameters["R_CONNECT"] / 1e3),
+        ("park_kohm", parameters["R_PARK"] / 1e3),
         ("sum_v", sum_voltage),
         ("offset_mv", parameters["OFFSET"] * 1e3),
         ("cm_error_mv", parameters["CM_ERROR"] * 1e3),

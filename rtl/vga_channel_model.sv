@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module vga_channel_model #(
-    // defaults from the model bench at tt, but for an ideal Rf and an input
-    // driven from no resistance, which the model bench sets
+    // defaults from the model bench at tt, but for an ideal Rf, ideal switches
+    // and an input driven from no resistance, which the model bench sets
     // array, one side; CF is all that couples the summing node to the output
     parameter real C1A = 0.502e-12,
     parameter real C1B = 0.502e-12,
@@ -14,6 +14,10 @@ module vga_channel_model #(
     // input node, every unit and its wiring, behind the source's resistance
     parameter real C_INPUT = 4.08e-12,
     parameter real R_SOURCE = 0.0,
+
+    // a unit's connect and park switches, on
+    parameter real R_CONNECT = 0.0,
+    parameter real R_PARK = 0.0,
 
     // ota with its channel load, F_UNITY as A0 times the first pole
     parameter real A0 = 1070.0,
@@ -72,12 +76,22 @@ module vga_channel_model #(
     logic [2:0] was_enabled;
 
     // closed-loop low-pass, bilinear, transposed direct form II
-    real b [0:3];
-    real a [0:3];
-    real state [0:3];
+    localparam int ORDER = 5;
+    real b [0:ORDER];
+    real a [0:ORDER];
+    real state [0:ORDER];
+
+    // polynomials in s, lowest power first
+    localparam logic [3:0] AMPLIFIER = 4'd0, SUMMING = 4'd1, CONNECTED = 4'd2, PARKED = 4'd3, INPUT = 4'd4;
+    localparam logic [3:0] LEFT = 4'd5, RIGHT = 4'd6, DENOMINATOR = 4'd7, NUMERATOR = 4'd8, PRODUCT = 4'd9;
+    real poly [0:9][0:ORDER];
 
     function automatic real segment_capacitance(input logic [2:0] enables);
         return C1A + (enables[0] ? C1B : 0.0) + (enables[1] ? C2 : 0.0) + (enables[2] ? C4 : 0.0);
+    endfunction
+
+    function automatic int segment_units(input logic [2:0] enables);
+        return 1 + (enables[0] ? 1 : 0) + (enables[1] ? 2 : 0) + (enables[2] ? 4 : 0);
     endfunction
 
     // charge on the summing node when Rf has carried it to rest
@@ -86,62 +100,105 @@ module vga_channel_model #(
     endfunction
 
     // coefficient of 1/z^index in (1 - 1/z)^power (1 + 1/z)^(order - power)
-    function automatic real expansion(input int power, input int order, input logic [1:0] index);
-        real term [0:3];
+    function automatic real expansion(input int power, input int order, input logic [2:0] index);
+        real term [0:ORDER];
         term[0] = 1.0;
-        for (int i = 1; i <= 3; i++) term[i] = 0.0;
+        for (int i = 1; i <= ORDER; i++) term[i] = 0.0;
         for (int n = 0; n < order; n++)
-            for (int i = 3; i >= 1; i--)
+            for (int i = ORDER; i >= 1; i--)
                 term[i] = term[i] + ((n < power) ? -term[i - 1] : term[i - 1]);
         return term[index];
     endfunction
 
-    // The source's resistance with the input node's capacitance gives a pole at
-    // t1 = R_SOURCE C_INPUT and lifts the feedback factor to
-    // beta (1 + s t1) / (1 + s t2), t2 = R_SOURCE (C_INPUT - Cc^2 / (Cc + CF + CP)).
-    // Through the ota, A0 / ((1 + s/wa)(1 + s/wp2)), the channel's low-pass is
-    // A0 beta / ((1 + s/wa)(1 + s/wp2)(1 + s t2) + A0 beta (1 + s t1)).
-    task automatic set_lowpass(input real capacitance);
-        real total, beta, t1, t2, wa, wp2, k, gain;
-        real d [0:3];
-        int  order;
-        total = capacitance + CF + CP;
-        beta  = CF / total;
-        t1    = R_SOURCE * C_INPUT;
-        t2    = R_SOURCE * (C_INPUT - capacitance * capacitance / total);
-        wa    = 2.0 * PI * F_UNITY / A0;
-        wp2   = 2.0 * PI * F_P2;
-        gain  = A0 * beta;
-        d[0] = 1.0 + gain;
-        d[1] = 1.0 / wa + 1.0 / wp2 + t2 + gain * t1;
-        d[2] = 1.0 / (wa * wp2) + t2 * (1.0 / wa + 1.0 / wp2);
-        d[3] = t2 / (wa * wp2);
+    task automatic line(input logic [3:0] result, input real constant, input real slope);
+        for (int i = 0; i <= ORDER; i++) poly[result][i] = 0.0;
+        poly[result][0] = constant;
+        poly[result][1] = slope;
+    endtask
 
-        // s = k (1 - 1/z) / (1 + 1/z); the order drops where d[3] is zero
-        order = (d[3] == 0.0) ? 2 : 3;
+    task automatic multiply(input logic [3:0] result, input logic [3:0] left, input logic [3:0] right);
+        real term [0:ORDER];
+        for (int i = 0; i <= ORDER; i++) term[i] = 0.0;
+        for (int i = 0; i <= ORDER; i++)
+            for (int j = 0; i + j <= ORDER; j++) term[i + j] += poly[left][i] * poly[right][j];
+        for (int i = 0; i <= ORDER; i++) poly[result][i] = term[i];
+    endtask
+
+    // The connected segments (Cc behind the connect switches), the parked ones
+    // (Cpk behind the park switches to vcm) and the input's own capacitance
+    // Cpar all hang on the input node, which the source drives through R. With
+    // the ota A = A0 / P, P = (1 + s/wa)(1 + s/wp2), and Q = (CP + CF) P + CF A0,
+    // the channel's gain is A0 Cc Dp / ((Dp (1 + s R Cpar) + s R Cpk)(Cc P + Q Dc)
+    // + s R Cc Q Dp), with Dc = 1 + s Rc Cc and Dp = 1 + s Rp Cpk. The low-pass
+    // is that gain over Cc / CF, which the charge on the summing node gives.
+    task automatic set_lowpass(input logic [2:0] enables);
+        real linked, parked, wa, wp2, k;
+        int  units, order;
+        linked = segment_capacitance(enables);
+        parked = segment_capacitance(3'b111) - linked;
+        units  = segment_units(enables);
+        wa     = 2.0 * PI * F_UNITY / A0;
+        wp2    = 2.0 * PI * F_P2;
+
+        line(AMPLIFIER, 1.0, 1.0 / wa);
+        line(PRODUCT, 1.0, 1.0 / wp2);
+        multiply(AMPLIFIER, AMPLIFIER, PRODUCT);
+        for (int i = 0; i <= ORDER; i++) poly[SUMMING][i] = (CP + CF) * poly[AMPLIFIER][i];
+        poly[SUMMING][0] += CF * A0;
+        line(CONNECTED, 1.0, R_CONNECT / units * linked);
+        line(PARKED, 1.0, (units < 8) ? R_PARK / (8 - units) * parked : 0.0);
+        line(INPUT, 1.0, R_SOURCE * (C_INPUT - segment_capacitance(3'b111)));
+
+        multiply(LEFT, PARKED, INPUT);
+        poly[LEFT][1] += R_SOURCE * parked;
+        multiply(RIGHT, SUMMING, CONNECTED);
+        for (int i = 0; i <= ORDER; i++) poly[RIGHT][i] += linked * poly[AMPLIFIER][i];
+        multiply(DENOMINATOR, LEFT, RIGHT);
+        multiply(PRODUCT, SUMMING, PARKED);
+        for (int i = 0; i < ORDER; i++) poly[DENOMINATOR][i + 1] += R_SOURCE * linked * poly[PRODUCT][i];
+        for (int i = 0; i <= ORDER; i++) poly[NUMERATOR][i] = A0 * CF * poly[PARKED][i];
+
+        // s = k (1 - 1/z) / (1 + 1/z), to the highest power that is there
+        order = 0;
+        for (int i = 1; i <= ORDER; i++) if (poly[DENOMINATOR][i] != 0.0) order = i;
         k = 2.0 / STEP;
-        for (int i = 0; i <= 3; i++) a[i] = 0.0;
+        for (int i = 0; i <= ORDER; i++) begin
+            a[i] = 0.0;
+            b[i] = 0.0;
+        end
         for (int power = 0; power <= order; power++)
-            for (int i = 0; i <= 3; i++) a[i] += d[power] * (k ** power) * expansion(power, order, 2'(i));
-        for (int i = 0; i <= 3; i++) b[i] = gain * expansion(0, order, 2'(i)) / a[0];
-        for (int i = 3; i >= 0; i--) a[i] = a[i] / a[0];
+            for (int i = 0; i <= ORDER; i++) begin
+                a[i] += poly[DENOMINATOR][power] * (k ** power) * expansion(power, order, 3'(i));
+                b[i] += poly[NUMERATOR][power] * (k ** power) * expansion(power, order, 3'(i));
+            end
+        for (int i = 0; i <= ORDER; i++) b[i] = b[i] / a[0];
+        for (int i = ORDER; i >= 0; i--) a[i] = a[i] / a[0];
     endtask
 
     function automatic real lowpass(input real x);
         real y;
         y = b[0] * x + state[1];
-        state[1] = b[1] * x - a[1] * y + state[2];
-        state[2] = b[2] * x - a[2] * y + state[3];
-        state[3] = b[3] * x - a[3] * y;
+        for (int i = 1; i < ORDER; i++) state[i] = b[i] * x - a[i] * y + state[i + 1];
+        state[ORDER] = b[ORDER] * x - a[ORDER] * y;
         return y;
     endfunction
 
     // the filter's state at rest with input x and output y
     task automatic rest_lowpass(input real x, input real y);
-        state[3] = b[3] * x - a[3] * y;
-        state[2] = b[2] * x - a[2] * y + state[3];
-        state[1] = b[1] * x - a[1] * y + state[2];
+        state[ORDER] = b[ORDER] * x - a[ORDER] * y;
+        for (int i = ORDER - 1; i >= 1; i--) state[i] = b[i] * x - a[i] * y + state[i + 1];
     endtask
+
+    function automatic real dc_gain_inverse();
+        real numerator, denominator;
+        numerator = 0.0;
+        denominator = 0.0;
+        for (int i = 0; i <= ORDER; i++) begin
+            numerator += b[i];
+            denominator += a[i];
+        end
+        return denominator / numerator;
+    endfunction
 
     // current that Rf and, while fast is high, Rfast bring to the summing node
     function automatic real feedback_current(input real sum_voltage, input real out_voltage);
@@ -187,12 +244,12 @@ module vga_channel_model #(
         was_enabled = 3'b000;
         connected   = segment_capacitance(was_enabled);
         vsum        = VSUM;
-        set_lowpass(connected);
+        set_lowpass(was_enabled);
 
         // at rest no current flows in Rf, so the output stands at the summing
         // node and the ideal output above it by the loop's dc gain
         vout   = VSUM;
-        ideal  = VSUM * (1.0 + a[1] + a[2] + a[3]) / (b[0] + b[1] + b[2] + b[3]);
+        ideal  = VSUM * dc_gain_inverse();
         charge = rest_charge(connected, vin) - CF * (ideal - VSUM);
         rest_lowpass(ideal, vout);
         for (int i = 0; i <= RF_PIECES; i++) rf_node[i] = VSUM;
@@ -210,14 +267,14 @@ module vga_channel_model #(
                 charge    += (segment_capacitance(enabled & ~was_enabled) - C1A) * (0.0 - vin);
                 charge    -= (segment_capacitance(was_enabled & ~enabled) - C1A) * (VSUM - vin);
                 connected  = segment_capacitance(enabled);
-                set_lowpass(connected);
+                set_lowpass(enabled);
                 was_enabled = enabled;
             end
 
             // In power-down the clamps hold both outputs on vcm, the OTA carries
             // no offset, and the summing nodes float on their charge.
             if (pd === 1'b1) begin
-                for (int i = 1; i <= 3; i++) state[i] = 0.0;
+                for (int i = 1; i <= ORDER; i++) state[i] = 0.0;
                 vout = 0.0;
                 vsum = (charge + connected * vin) / (connected + CF + CP);
             end else begin

@@ -26,7 +26,7 @@ module vga_model_ac_tb;
 
         vga_channel_model #(
             .C1A(C1A), .C1B(C1B), .C2(C2), .C4(C4), .CF(CF), .CP(CP),
-            .C_INPUT(C_INPUT), .R_SOURCE(R_SOURCE),
+            .C_INPUT(C_INPUT), .R_SOURCE(R_SOURCE), .R_CONNECT(R_CONNECT), .R_PARK(R_PARK),
             .A0(A0), .F_UNITY(F_UNITY), .F_P2(F_P2),
             .RF(RF), .RF_BODY(RF_BODY), .RF_PIECES(RF_PIECES), .RFAST(RFAST),
             .OFFSET(OFFSET), .CM_ERROR(CM_ERROR), .STEP_NS(STEP_NS)

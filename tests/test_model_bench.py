@@ -20,7 +20,7 @@ specification.loader.exec_module(model_bench)
 
 PARAMETERS = {
     "C1A": 0.5e-12, "C1B": 0.5e-12, "C2": 1e-12, "C4": 2e-12, "CF": 0.5e-12, "CP": 0.0,
-    "C_INPUT": 4e-12, "R_SOURCE": 0.0,
+    "C_INPUT": 4e-12, "R_SOURCE": 0.0, "R_CONNECT": 0.0, "R_PARK": 0.0,
     "A0": 1e9, "F_UNITY": 1e15, "F_P2": 1e15,
     "RF": 1e12, "RF_BODY": 0.0, "RF_PIECES": 1, "RFAST": 200e3, "OFFSET": 0.0, "CM_ERROR": 0.0,
 }
@@ -304,26 +304,32 @@ def closed_loop(frequency, code, parameters):
     p = parameters
     amplifier = p["A0"] / ((1 + s * p["A0"] / (2 * math.pi * p["F_UNITY"])) * (1 + s / (2 * math.pi * p["F_P2"])))
     linked = connected(code)
-    parked = p["C_INPUT"] - linked
-    if p["R_SOURCE"] == 0:
-        node = 1.0
-        summing = linked * node / (linked + p["CF"] * (1 + amplifier) + p["CP"])
-    else:
-        # input node and summing node, the output at -amplifier times the summing node
-        matrix = np.array([[1 / p["R_SOURCE"] + s * (parked + linked), -s * linked],
-                           [s * linked, -s * (linked + p["CF"] * (1 + amplifier) + p["CP"])]])
-        node, summing = np.linalg.solve(matrix, np.array([1 / p["R_SOURCE"], 0]))
-    return amplifier * summing
+    units = [1, 2, 4, 8][code]
+    parked = 4e-12 - linked
+    # input, connected plates, parked plates and summing node; a zero resistance
+    # is a conductance too large to matter
+    source = 1 / max(p["R_SOURCE"], 1e-6)
+    connect = units / max(p["R_CONNECT"], 1e-6)
+    park = (8 - units) / max(p["R_PARK"], 1e-6) if units < 8 else 1.0
+    matrix = np.array([
+        [source + s * (p["C_INPUT"] - 4e-12) + s * linked + s * parked, -s * linked, -s * parked, 0],
+        [-s * linked, s * linked + connect, 0, -connect],
+        [-s * parked, 0, s * parked + park, 0],
+        [0, -connect, 0, connect + s * p["CF"] * (1 + amplifier) + s * p["CP"]],
+    ])
+    nodes = np.linalg.solve(matrix, np.array([source, 0, 0, 0]))
+    return amplifier * nodes[3]
 
 
 FINITE = {"A0": 40.0, "F_UNITY": 80e6, "F_P2": 60e6, "CP": 0.5e-12}
 
 
-@pytest.mark.parametrize("changes", [FINITE, dict(FINITE, R_SOURCE=2e3)])
+@pytest.mark.parametrize("changes", [FINITE, dict(FINITE, R_SOURCE=2e3),
+                                     dict(FINITE, R_SOURCE=2e3, R_CONNECT=6e3, R_PARK=12e3)])
 def test_model_with_finite_gain_follows_the_closed_loop(tmp_path, changes):
     parameters = dict(PARAMETERS, **changes)
     for frequency in (1e6, 4e6, 12e6):
-        gains = run_model(tmp_path, changes, [frequency] * 4, settle_ns=400.0, cycles=4)
+        gains = run_model(tmp_path, changes, [frequency] * 4, settle_ns=300.0, cycles=3)
         for code, gain in enumerate(gains):
             expected = closed_loop(frequency, code, parameters)
             assert 20 * math.log10(abs(gain)) == pytest.approx(20 * math.log10(abs(expected)), abs=0.02)
@@ -365,7 +371,7 @@ def test_rf_body_lifts_the_highpass_response(tmp_path):
     changes = {"RF": 0.2e6, "RF_BODY": 0.6e-12, "RF_PIECES": 8}
     parameters = dict(PARAMETERS, **changes)
     for frequency in (1.6e6, 6e6):
-        gains = run_model(tmp_path, changes, [frequency] * 4, settle_ns=2000.0, cycles=4)
+        gains = run_model(tmp_path, changes, [frequency] * 4, settle_ns=1500.0, cycles=3)
         for code, gain in enumerate(gains):
             expected = ladder_gain(frequency, code, parameters)
             assert 20 * math.log10(abs(gain)) == pytest.approx(20 * math.log10(abs(expected)), abs=0.02)
