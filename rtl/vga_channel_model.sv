@@ -1,18 +1,19 @@
 `timescale 1ns / 1ps
 
 module vga_channel_model #(
-    // defaults from the model bench at tt, but for an ideal Rf, ideal switches
-    // and an input driven from no resistance, which the model bench sets
+    // Defaults are the model bench's at tt, but for an ideal Rf, ideal switches
+    // and an input driven from no resistance, which the model bench sets too.
+
     // array, one side; CF is all that couples the summing node to the output
     parameter real C1A = 0.502e-12,
     parameter real C1B = 0.502e-12,
     parameter real C2 = 1.003e-12,
     parameter real C4 = 2.007e-12,
-    parameter real CF = 0.503e-12,
+    parameter real CF = 0.502e-12,
     parameter real CP = 1.93e-12,
 
     // input node, every unit and its wiring, behind the source's resistance
-    parameter real C_INPUT = 4.08e-12,
+    parameter real C_INPUT = 4.087e-12,
     parameter real R_SOURCE = 0.0,
 
     // a unit's connect and park switches, on
@@ -22,7 +23,7 @@ module vga_channel_model #(
     // ota with its channel load, F_UNITY as A0 times the first pole
     parameter real A0 = 1070.0,
     parameter real F_UNITY = 339e6,
-    parameter real F_P2 = 266e6,
+    parameter real F_P2 = 161e6,
 
     // feedback, one side: Rf in RF_PIECES pieces, with half of each piece's
     // share of RF_BODY at either end of it
