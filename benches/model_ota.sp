@@ -25,6 +25,7 @@ vprobe_p sum_p ota_inp 0
 vprobe_n sum_n ota_inn 0
 
 .control
+save sum_p sum_n outp outn vprobe_p#branch vprobe_n#branch
 set wr_singlescale
 set wr_vecnames
 op
