@@ -190,7 +190,7 @@ box("Metal1", nmos_gate(1)[0] + 0.13, nmos_top + 0.24, nmos_gate(2)[1] - 0.13, n
 box("Metal1", nmos_strip(2)[0], nmos_top - 0.1, nmos_strip(2)[1], nmos_top + 0.30)
 dump_y = nmos_top + 0.39
 
-# end dummies, each its own pcell because the row ends are drains; gate and both diffusions on vss
+# end dummies with gate and both diffusions on vss, each its own pcell because the row ends are drains
 DUMMY_GAP = 0.5
 dummy_width = NMOS_L + 0.68
 dummy_xs = (nmos_x - DUMMY_GAP - dummy_width, nmos_x + 3 * nmos_pitch + 1.68 + DUMMY_GAP)
