@@ -237,3 +237,21 @@ Settle figure against the simulator's tolerance
 -----------------------------------------------
 
 The decks with the controller run at ngspice's default reltol of 1e-3 (see the run time of the controller benches), and the settle figure is under 1 mV against a 2 mV limit on outputs near 0.4 V. The worst of the settle bench's ten samples at fast_hot (`signoff sim signoff/ladrix.toml settle --corner fast_hot` at commit fff1cda, sample 6) was rerun from its own deck with reltol of 1e-4. The error 2 us after the change to code 3 was 0.736 mV at 1e-3 and 0.737 mV at 1e-4, and after the change back to code 0 0.115 and 0.116 mV. The code-3 reference moved by 0.0025 and 0.0024 mV over its last 20 us. The tolerance therefore moves the figure by about 1 uV, and the decks keep 1e-3. The rerun took 2.7 minutes.
+
+Power-down
+----------
+
+The first power-down bench judged the wake-up until the tone returned, and the outputs had already moved 3.6 mV with the tone's first nanoseconds. The window now ends 0.1 us before the input leaves its quiet band. On the extracted channel at tt the fall of pd kicks the input by 0.16 mV differential, which tripped a quiet band of 0.1 mV, so the band is 1 mV, well below the 25 mV tone.
+
+The first drawn pd devices of the OTA failed LVS and DRC. The pulls' source Metal1 stopped 0.01 um short of the ptap ring, which left them unconnected and made an M1.b notch, and the gate strap's Metal1 pad was under the 0.09 um2 of M1.d. The pads now overlap the ring bar and are larger. In the CMFB the Metal2 pad between the cuts of the outp stack was under the 0.144 um2 of M2.d and is now 0.29 by 0.52 um.
+
+A single NMOS could not open the ibias path. At slow_cold the pin sits at 0.65 V, where an NMOS with its gate at vdd has almost no overdrive, so the path is a transmission gate (4 um NMOS, 8 um PMOS) and the PMOS carries most of the current there.
+
+With pd high during reset the channel is powered only from the reset's release, 1 us after vdd reaches 90 %, so start-up rose from 0.75 us to 1.58 to 2.53 us over the four corners (`signoff sim signoff/ladrix.toml startup recovery --corner tt,slow_cold,slow_hot,fast_hot` at commit a85073d) against 20 us.
+
+At fast_hot the power-down current is PMOS leakage: 4.0 uA from vdd, of which 1.0 uA returns into the vcm source through the output holds, so the row reads 3.0 uA (`signoff sim signoff/ladrix.toml powerdown --corner tt,slow_cold,slow_hot,fast_hot` at commit a85073d).
+
+Dummy loads in the controller's clock tree
+------------------------------------------
+
+With enable and pd added, clock-tree synthesis inserted three dummy loads, whose outputs have no net. The flow's final extraction could not annotate them, and the timing bench stopped on three unannotated drivers. flow/config.mk now gives CTS_ARGS with the flow's own arguments and -dont_use_dummy_load. pd is given a load of 0.1 pF in flow/constraint.sdc, because it reaches the power-down switches of every block over a route that is not drawn yet.
