@@ -255,3 +255,22 @@ Dummy loads in the controller's clock tree
 ------------------------------------------
 
 With enable and pd added, clock-tree synthesis inserted three dummy loads, whose outputs have no net. The flow's final extraction could not annotate them, and the timing bench stopped on three unannotated drivers. flow/config.mk now gives CTS_ARGS with the flow's own arguments and -dont_use_dummy_load. pd is given a load of 0.1 pF in flow/constraint.sdc, because it reaches the power-down switches of every block over a route that is not drawn yet.
+
+HD3 with the output common mode off vcm
+---------------------------------------
+
+The output common mode sits off vcm by the CMFB pair's own offset. Over the offset bench's 30 samples at each corner it ran from -32.6 mV (fast_hot) to +38.0 mV (slow_cold) (`signoff sim signoff/ladrix.toml offset --corner tt,slow_cold,slow_hot,fast_hot` at commit 15599b7, figure output_cm_error_mv). A low common mode takes headroom from the output NMOS at the trough, which is worst at slow_hot. HD3 at slow_hot with vcm moved by the worst error of either sign (`signoff sim signoff/ladrix.toml hd3 --corner slow_hot --at vcm_level=0.3674,0.4,0.438` at commit 5e5333f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcm
+     - HD3 at 0.8 Vpp
+   * - 0.3674 V (-32.6 mV)
+     - -67.2 dBc
+   * - 0.4 V
+     - -73.0 dBc
+   * - 0.438 V (+38.0 mV)
+     - -77.7 dBc
+
+The worst sample keeps 17 dB of margin on the -50 dBc limit, so the CMFB's gain stays as it is.
