@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 RTL_VVP := build/rtl/vga_control.vvp
 TB_VVP := build/rtl/vga_control_tb.vvp
 
-.PHONY: all rtl layout extracted plots datasheet test test-own test-rtl signoff crossed overload offset300 clean
+.PHONY: all rtl layout extracted plots datasheet mismatch test test-own test-rtl signoff crossed overload offset300 clean
 
 all: rtl extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL)
@@ -32,14 +32,19 @@ build/gds/%.gds: layout/%.py
 	$(PYTHON_EXE) $< $@
 
 # the datasheet's tables and curves: the extracted channel, the schematic's shorter
-# benches and the model at the four corners, and the overload record
+# benches and the model at the four corners, the mismatch runs and the overload record
 CORNERS := tt,slow_cold,slow_hot,fast_hot
 
-datasheet: rtl extracted overload
-	signoff sim $(CONFIG) ac noise hd3 supply stability function startup recovery cm_step --corner $(CORNERS) -j $(JOBS) --out build/datasheet
+datasheet: rtl extracted overload mismatch
+	signoff sim $(CONFIG) ac noise hd3 supply stability function startup recovery cm_step powerdown --corner $(CORNERS) -j $(JOBS) --out build/datasheet
 	signoff sim $(CONFIG) ac noise hd3 supply stability --schematic --corner $(CORNERS) -j $(JOBS) --out build/datasheet_schematic
 	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(JOBS) --out build/datasheet_model
 	python3 doc/plots/datasheet.py
+	python3 doc/characteristics.py
+
+# offset and settle over their fixed-seed mismatch samples at the four corners, extracted
+mismatch: rtl extracted
+	signoff sim $(CONFIG) offset settle --corner $(CORNERS) -j $(JOBS) --out build/datasheet_mismatch
 
 # Magic's extraction writes every finger as a device; the channel simulates it merged
 extracted: $(MERGED)
