@@ -1,49 +1,49 @@
 Design notes
 ============
 
-Each entry is a failure met while the channel was designed, with its cause and the fix that was kept. Unless an entry names another run, its figures come from operating-point, AC, noise and transient runs of the schematic channel, made by hand in ngspice at the corner named while the block was designed. Those scratch decks are not kept in the project; the benches under benches/ measure the same quantities at every corner. Runs named as `signoff sim` were made with the project's configuration at the commit that introduced the entry.
+Each entry is a failure met while the channel was designed, with its cause and the fix that was kept. Unless an entry names another run, its figures come from operating-point, AC, noise and transient runs of the schematic channel, made by hand in ngspice at the corner named while the block was designed. Those scratch decks are not kept in the project; the benches under benches/ measure the same quantities at every corner. Runs named as `signoff sim` or `signoff run` were made with the project's configuration at the commit that introduced the entry, which the entry names. Every entry before the high-pass peak was recorded before the Rf tap capacitor and the power-down devices were added, so its figures describe the design at its commit, and the design has changed since. The datasheet's electrical characteristics give the current figures.
 
 Input pair headroom
 -------------------
 
-At W/L of 300 the input pair needed 0.546 V of gate-source voltage at slow_cold, more than the 0.53 V that a 0.4 V gate leaves above the tail. The pair was widened to 400 um by 0.5 um (W/L of 800), which gives 0.49 V at slow_cold and 1.07 pF of gate capacitance a side.
+At W/L of 300 the input pair needed 0.546 V of gate-source voltage at slow_cold, more than the 0.53 V that a 0.4 V gate leaves above the tail. The pair was widened to 400 um by 0.5 um (W/L of 800), which gives 0.49 V at slow_cold and 1.07 pF of gate capacitance a side. Recorded at commit 7588fdd.
 
 Output common mode off by 20 mV
 -------------------------------
 
-The output common mode settled at 0.42 V. The CMFB's diode and the OTA's first-stage loads form a mirror whose drains sit at different voltages, so the designed ratio was not the real one. The diode was resized to 10.5 um, which puts the output common mode at 0.398 V at tt.
+The output common mode settled at 0.42 V. The CMFB's diode and the OTA's first-stage loads form a mirror whose drains sit at different voltages, so the designed ratio was not the real one. The diode was resized to 10.5 um, which puts the output common mode at 0.398 V at tt. Recorded at commit 7588fdd.
 
 Closed-loop gain low by 0.3 dB
 ------------------------------
 
-The open-loop DC gain was only 52 dB, because the second stage's output resistance is about 5 kohm, and the 1 MHz gain at code 3 fell 0.3 to 0.37 dB short. A cross-coupled NMOS pair at one thirtieth of the output device's width was added at the first-stage outputs. It cancels two thirds of the first-stage conductance and raises the gain to 59 to 63 dB.
+The open-loop DC gain was only 52 dB, because the second stage's output resistance is about 5 kohm, and the 1 MHz gain at code 3 fell 0.3 to 0.37 dB short. A cross-coupled NMOS pair at one thirtieth of the output device's width was added at the first-stage outputs. It cancels two thirds of the first-stage conductance and raises the gain to 59 to 63 dB. Recorded at commit 7588fdd.
 
 Miller capacitance at the summing node
 --------------------------------------
 
-The input pair's gate-drain overlap, about 0.18 pF, is multiplied by the first-stage gain and appeared as about 4 pF at the summing node at 1 MHz, costing up to 0.35 dB of gain. A half-width PMOS dummy, with its gate on each summing node and its drain and source on the opposite first-stage output, cancels it. The remaining gain error at 1 MHz is 0.05 to 0.09 dB.
+The input pair's gate-drain overlap, about 0.18 pF, is multiplied by the first-stage gain and appeared as about 4 pF at the summing node at 1 MHz, costing up to 0.35 dB of gain. A half-width PMOS dummy, with its gate on each summing node and its drain and source on the opposite first-stage output, cancels it. The remaining gain error at 1 MHz is 0.05 to 0.09 dB. Recorded at commit 7588fdd.
 
 Latch with the outputs at vdd
 -----------------------------
 
 With the summing nodes lifted to about 0.77 V (an input common-mode step at code 3 and 1.08 V), the input pair turns off, the first-stage outputs fall, the outputs go to vdd, and Rf then holds the summing nodes there. Simulation confirmed the latch: without a fix the outputs and summing nodes stayed at 1.08 V for the whole 300 us run. A pull-up of 20 uA into each first-stage output moved the outputs off the rail but left them at a 0.66 V common mode with the pair still off, because the degenerated CMFB needs about 0.25 V to cut the loads that far. The fix kept is a pair of catch devices that steer the tail current itself into the first-stage outputs once the pair runs out of headroom. They carry no current in normal operation, so they add no noise and no supply current. A further attempt to let the catch pull on the cmfb node as well was removed, because it created a second stable operating point into which the operating-point analysis converged at every corner.
 
-Recovery from the latch state is set by Rf in normal mode (about 1 ms at slow_cold) and by Rfast with the fast-settle branch closed (14 us at slow_cold), so the controller's reset, which closes the branch, frees the channel.
+Recovery from the latch state is set by Rf in normal mode (about 1 ms at slow_cold) and by Rfast with the fast-settle branch closed (14 us at slow_cold), so the controller's reset, which closes the branch, frees the channel. Recorded at commit 7588fdd.
 
 CMFB phase margin
 -----------------
 
-Without source degeneration the CMFB loop had 39 degrees of phase margin at fast_hot. A 10 kohm rppd resistor between the separately biased sources of the CMFB pair lowers its loop gain about three times and raises the margin to 65 degrees, with no cost in headroom.
+Without source degeneration the CMFB loop had 39 degrees of phase margin at fast_hot. A 10 kohm rppd resistor between the separately biased sources of the CMFB pair lowers its loop gain about three times and raises the margin to 65 degrees, with no cost in headroom. Recorded at commit 7588fdd.
 
 Gate tunnelling of the segment switches
 ---------------------------------------
 
-The connect switches were first drawn 6 um by 0.3 um a unit, long enough for 0.2 V of overdrive at slow_cold. With the gate at vdd and the channel at 0.4 V their gate tunnelling put 1.3 nA a unit, 10 nA a summing node at code 3, into Rf at fast_hot, lifting the summing nodes by about 90 mV against the 25 mV budget. Tunnelling scales with gate area, so the switches were made minimum length, 4 um a unit. At fast_hot this is 0.18 nA a unit, and the summing node's whole DC current (pair and switches) is at most 2.04 nA over 30 mismatch samples (offset bench, `signoff run`), about 26 mV through Rf. The resistance is 1.46 kohm a unit at slow_cold, with 0.13 V of overdrive, which keeps the pole of each unit near 200 MHz.
+The connect switches were first drawn 6 um by 0.3 um a unit, long enough for 0.2 V of overdrive at slow_cold. With the gate at vdd and the channel at 0.4 V their gate tunnelling put 1.3 nA a unit, 10 nA a summing node at code 3, into Rf at fast_hot, lifting the summing nodes by about 90 mV against the 25 mV budget. Tunnelling scales with gate area, so the switches were made minimum length, 4 um a unit. At fast_hot this is 0.18 nA a unit, and the summing node's whole DC current (pair and switches) is at most 2.04 nA over 30 mismatch samples (offset bench, `signoff run`), about 26 mV through Rf. The resistance is 1.46 kohm a unit at slow_cold, with 0.13 V of overdrive, which keeps the pole of each unit near 200 MHz. Recorded at commit 35e5463.
 
 Common-mode loop read at the wrong place
 ----------------------------------------
 
-The common-mode loop was first broken at the cmfb pin and read 419 degrees. With the CMFB opened, the OTA's own common-mode path through Rf, Cf, the summing nodes and the tail is positive feedback with a gain above one, so the opened loop has a right-half-plane pole and its Bode margin means nothing. The loop is now broken at the OTA outputs, which cuts both paths, and the loop-gain script refuses a margin above 180 degrees.
+The common-mode loop was first broken at the cmfb pin and read 419 degrees. With the CMFB opened, the OTA's own common-mode path through Rf, Cf, the summing nodes and the tail is positive feedback with a gain above one, so the opened loop has a right-half-plane pole and its Bode margin means nothing. The loop is now broken at the OTA outputs, which cuts both paths, and the loop-gain script refuses a margin above 180 degrees. Recorded at commit 7588fdd.
 
 One co-simulation a run
 -----------------------
@@ -53,9 +53,9 @@ An operating point ahead of the transient left the second analysis with a contro
 Run time of the controller benches
 ----------------------------------
 
-With the controller in the loop the 40 MHz clock edges, not the channel, set the time step, and ngspice reduces trtol to 1 for XSPICE devices whatever the deck asks. At reltol of 1e-4 a 12 us cut of the start-up deck at tt, run by hand, took 111 s, and 56 s at 1e-3. The decks with the controller set reltol to ngspice's default of 1e-3. The other benches keep 1e-4.
+With the controller in the loop the 40 MHz clock edges, not the channel, set the time step, and ngspice reduces trtol to 1 for XSPICE devices whatever the deck asks. At reltol of 1e-4 a 12 us cut of the start-up deck at tt, run by hand, took 111 s, and 56 s at 1e-3. The decks with the controller set reltol to ngspice's default of 1e-3. The other benches keep 1e-4. Recorded at commit 13cf212.
 
-With the blocks extracted, the first full run of `.ci/run` took 40 minutes on 8 cores, 19 of them for the rows and 19 for the two planted faults, whose settle row runs 40 samples twice (clean and faulted). A settle run took 112 s on average, about 58 time points a clock cycle (22,488 time points at tt, 65 of its 78 s in device evaluation). Slower clock edges (1 ns) made it worse (114 s against 78 s in the same deck run by hand), and the trapezoidal rule saved a quarter but is not used, because the kit's MOS models converge reliably only with gear. What was kept is to run the clock only while the controller has work: through the power-up hold and from 0.1 us before each code change until its hold is over. The controller's outputs are static in between, and the channel has no other path from the clock. At slow_cold the function bench went from 342 to 150 s, start-up from 194 to 128 s (with a largest step of 50 ns), recovery from 273 to 151 s, and every figure stayed the same to its last digit. The settle bench at tt went from 116 to 94 s.
+With the blocks extracted, the first full run of `.ci/run` took 40 minutes on 8 cores, 19 of them for the rows and 19 for the two planted faults, whose settle row runs 40 samples twice (clean and faulted). A settle run took 112 s on average, about 58 time points a clock cycle (22,488 time points at tt, 65 of its 78 s in device evaluation). Slower clock edges (1 ns) made it worse (114 s against 78 s in the same deck run by hand), and the trapezoidal rule saved a quarter but is not used, because the kit's MOS models converge reliably only with gear. What was kept is to run the clock only while the controller has work: through the power-up hold and from 0.1 us before each code change until its hold is over. The controller's outputs are static in between, and the channel has no other path from the clock. At slow_cold the function bench went from 342 to 150 s, start-up from 194 to 128 s (with a largest step of 50 ns), recovery from 273 to 151 s, and every figure stayed the same to its last digit. The settle bench at tt went from 116 to 94 s. Recorded at commit 09a2680.
 
 Icarus and unknown values
 -------------------------
@@ -65,7 +65,7 @@ Icarus 13 returns 1 from $isunknown on a concatenation of known bits, so the con
 Tail headroom at slow_cold
 --------------------------
 
-The OTA tail and both CMFB tails had 0.182 to 0.191 V across them at slow_cold against a VDSAT of 0.126 V, with the pbias unit at 8u/1u and 5 uA. An input common-mode step that lifts the summing nodes by 0.06 V takes that margin. The devices run in moderate inversion at -40 C, where VDSAT falls slowly with W/L: twice the width at 1 um gave 0.107 V, and 12u/0.5u gave 0.102 V. The unit kept is 16u/0.5u, which gives 0.098 V with the same gate area as before. Every pbias device (reference, tail, catch devices, second-stage sources and CMFB tails) was resized with it, so the mirror ratios are unchanged.
+The OTA tail and both CMFB tails had 0.182 to 0.191 V across them at slow_cold against a VDSAT of 0.126 V, with the pbias unit at 8u/1u and 5 uA. An input common-mode step that lifts the summing nodes by 0.06 V takes that margin. The devices run in moderate inversion at -40 C, where VDSAT falls slowly with W/L: twice the width at 1 um gave 0.107 V, and 12u/0.5u gave 0.102 V. The unit kept is 16u/0.5u, which gives 0.098 V with the same gate area as before. Every pbias device (reference, tail, catch devices, second-stage sources and CMFB tails) was resized with it, so the mirror ratios are unchanged. Recorded at commit defa195.
 
 Largest input common-mode step at slow_cold
 -------------------------------------------
@@ -94,44 +94,44 @@ The cm_step bench steps both inputs through the source and compares the 1 MHz ga
      - 37.9 dB
      - 1.13 dB
 
-A rising step lifts the summing nodes by about 0.6 of the step at code 3 (to 0.567 V for +0.2 V), and beyond +0.15 V the input pair runs out of headroom until Rf (about 1 ms at slow_cold) or a reset restores it. A falling step is taken down to -0.3 V. At slow_cold the mixer's common mode must therefore stay within +0.15 V and -0.3 V of the level at which the channel was last reset or held after a code change.
+A rising step lifts the summing nodes by about 0.6 of the step at code 3 (to 0.567 V for +0.2 V), and beyond +0.15 V the input pair runs out of headroom until Rf (about 1 ms at slow_cold) or a reset restores it. A falling step is taken down to -0.3 V. At slow_cold the mixer's common mode must therefore stay within +0.15 V and -0.3 V of the level at which the channel was last reset or held after a code change. Recorded at commit defa195.
 
 Settle error measured against the wrong final value
 ---------------------------------------------------
 
 The settle bench compared both code changes with the code-0 operating point. The DC output moves with the code, because each connected switch tunnels gate current into its summing node and the mismatch of that current between the two sides, through Rf, is a differential voltage. The first attempt to remove the dependence put a copy of each connect switch on the summing node, on while its segment is parked, so that one of the two always tunnels. Over 30 samples at fast_hot (offset bench, `signoff sim ... offset --corner fast_hot`) the shift of the DC output between code 0 and code 3 grew from 0.004 to 0.6 mV in five samples without the copies to 0.21 to 2.83 mV with them: the tunnelling current's own mismatch, now drawn from twice as many devices, outweighs the common part that the copies cancel. The copies were removed.
 
-The bench was changed instead. It stops the clock from 10 us to 148 us, once the hold after the first change is over, and the channel settles at code 3 with long time steps. The output at 148 us is the first change's final value, and the bench prints how far it still moved over its last 20 us (reference_drift_mv). At fast_hot over 10 samples that drift was at most 0.009 mV, and the settle error, now against the right final values, reached 1.63 mV (schematic, `signoff sim signoff/ladrix.toml settle --corner fast_hot`) where the old bench had read 0.54 mV. The error is almost all the DC step after a change to code 3: the hold brings the output to its fast-mode DC, and when the branch opens it drifts to the normal-mode DC with Rf times Cf (6.6 us at fast_hot). Halving the connect switches to 2u a unit halves their tunnelling current, and the same run gave 0.97 mV. The segment poles move from about 200 to 110 MHz, and the bandwidth at slow_hot from 17.6 to 16.4 MHz.
+The bench was changed instead. It stops the clock from 10 us to 148 us, once the hold after the first change is over, and the channel settles at code 3 with long time steps. The output at 148 us is the first change's final value, and the bench prints how far it still moved over its last 20 us (reference_drift_mv). At fast_hot over 10 samples that drift was at most 0.009 mV, and the settle error, now against the right final values, reached 1.63 mV (schematic, `signoff sim signoff/ladrix.toml settle --corner fast_hot`) where the old bench had read 0.54 mV. The error is almost all the DC step after a change to code 3: the hold brings the output to its fast-mode DC, and when the branch opens it drifts to the normal-mode DC with Rf times Cf (6.6 us at fast_hot). Halving the connect switches to 2u a unit halves their tunnelling current, and the same run gave 0.97 mV. The segment poles move from about 200 to 110 MHz, and the bandwidth at slow_hot from 17.6 to 16.4 MHz. Recorded at commit defa195.
 
 Output common mode and the CMFB's own offset
 --------------------------------------------
 
-The offset bench prints the output common mode against the reference (output_cm_error_mv). Over 30 samples at fast_hot on the schematic it ran from -35.3 to +4.6 mV (sigma 8.2 mV, `signoff sim signoff/ladrix.toml offset --corner fast_hot`). The CMFB pair's own offset reaches the output common mode directly. No row covers it. The HD3 row, which runs without mismatch, keeps more than 20 dB of margin.
+The offset bench prints the output common mode against the reference (output_cm_error_mv). Over 30 samples at fast_hot on the schematic it ran from -35.3 to +4.6 mV (sigma 8.2 mV, `signoff sim signoff/ladrix.toml offset --corner fast_hot`). The CMFB pair's own offset reaches the output common mode directly. No row covers it. The HD3 row, which runs without mismatch, keeps more than 20 dB of margin. Recorded at commit defa195.
 
 Array frame on the wrong layer
 ------------------------------
 
-The first drawn array put its Metal5 frame, which ties the dummies to vss, on another layer, so the dummy plates floated. LVS refused the block, and the channel with that array read a first gain step of 5.759 dB at slow_cold. The frame was moved to Metal5, and the array's own sign-off passes with gain steps of 5.964 to 6.006 dB at the four corners.
+The first drawn array put its Metal5 frame, which ties the dummies to vss, on another layer, so the dummy plates floated. LVS refused the block, and the channel with that array read a first gain step of 5.759 dB at slow_cold. The frame was moved to Metal5, and the array's own sign-off passes with gain steps of 5.964 to 6.006 dB at the four corners. Recorded at commit defa195.
 
 OTA area
 --------
 
-The drawn OTA takes 113.6 by 94.5 um, 10,735 um2, against the 8,000 um2 that the architecture budgets. The vdd well with the tail, catch devices and second-stage sources in four rows of 8 um fingers takes 3,796 um2, the tail well with the pair and neutralisers 1,709 um2, and the two Miller capacitors 2,152 um2. The width is set by the two capacitors beside the tail well. Placing the capacitors over the sources would save about a quarter and was not tried.
+The drawn OTA takes 113.6 by 94.5 um, 10,735 um2, against the 8,000 um2 that the architecture budgets. The vdd well with the tail, catch devices and second-stage sources in four rows of 8 um fingers takes 3,796 um2, the tail well with the pair and neutralisers 1,709 um2, and the two Miller capacitors 2,152 um2. The width is set by the two capacitors beside the tail well. Placing the capacitors over the sources would save about a quarter and was not tried. Recorded at commit defa195.
 
 Spacings that the kit's deck does not flag
 ------------------------------------------
 
-Two spacings pass the kit's DRC deck, as signoff runs it, when they are too small. Wide Metal5 bottom plates of different nets need 0.60 um (Mn.f), but gaps of 0.48 and 0.52 um were not flagged, because the check is shielded. N-wells of different nets need 1.8 um (NW.b1) and 2.2 um to the other net's nBuLay (NBL.d), but where a PMOS joins the two nets the deck sees one net and skips the check, so a 0.75 um gap between the OTA's tail well and its vdd well passed. Both spacings are held by construction in the layout scripts, and three short tests of the built GDS measure them in place of the deck: the array's Metal5 gaps between nets (0.600 um), the OTA's tail well to its vdd well (14.66 um) and the CMFB's wells of different nets (4.0 um). Each test also measures a known gap in a small layout that it builds, so a measurement that reads nothing cannot pass.
+Two spacings pass the kit's DRC deck, as signoff runs it, when they are too small. Wide Metal5 bottom plates of different nets need 0.60 um (Mn.f), but gaps of 0.48 and 0.52 um were not flagged, because the check is shielded. N-wells of different nets need 1.8 um (NW.b1) and 2.2 um to the other net's nBuLay (NBL.d), but where a PMOS joins the two nets the deck sees one net and skips the check, so a 0.75 um gap between the OTA's tail well and its vdd well passed. Both spacings are held by construction in the layout scripts, and three short tests of the built GDS measure them in place of the deck: the array's Metal5 gaps between nets (0.600 um), the OTA's tail well to its vdd well (14.66 um) and the CMFB's wells of different nets (4.0 um). Each test also measures a known gap in a small layout that it builds, so a measurement that reads nothing cannot pass. Recorded at commit 79b2228.
 
 Simulation time of the extracted blocks
 ---------------------------------------
 
-Magic writes each finger as a transistor, so the extracted OTA reached ngspice as 600 devices where the schematic has 16. The HD3 bench at tt took 164 s with the extracted OTA against 16.5 s on the schematic, and the CMFB's 71 devices added 15 s. benches/merge_fingers.py merges the parallel fingers of each extracted block into one device with the summed width, junction areas and perimeters and the finger count as ng, and leaves the wiring capacitors as Magic wrote them. The channel's configuration simulates that netlist. signoff refuses it unless it matches the schematic (a copy with one unit of the four-unit segment removed was refused before any simulation), and its help says that it must also hold at least half of Magic's capacitance, which merging leaves whole. The same bench took 22 s. Each block's own configuration simulates Magic's netlist as it is.
+Magic writes each finger as a transistor, so the extracted OTA reached ngspice as 600 devices where the schematic has 16. The HD3 bench at tt took 164 s with the extracted OTA against 16.5 s on the schematic, and the CMFB's 71 devices added 15 s. benches/merge_fingers.py merges the parallel fingers of each extracted block into one device with the summed width, junction areas and perimeters and the finger count as ng, and leaves the wiring capacitors as Magic wrote them. The channel's configuration simulates that netlist. signoff refuses it unless it matches the schematic (a copy with one unit of the four-unit segment removed was refused before any simulation), and its help says that it must also hold at least half of Magic's capacitance, which merging leaves whole. The same bench took 22 s. Each block's own configuration simulates Magic's netlist as it is. Recorded at commit 09a2680.
 
 Crossed corners
 ---------------
 
-The locked corners pair slow devices with low supply and worst-case passives, and fast devices with high supply and best-case passives. `make crossed` runs the shorter benches on the extracted blocks, without mismatch, at six crossings: ss at 1.32 V and 125 C (slow_hot_high), ff at 1.08 V and -40 C (fast_cold_low), ss with bcs passives at 1.08 V and -40 C and at 125 C (slow_cold_bcs, slow_hot_bcs), and ff with wcs passives at 1.32 V and 125 C and at -40 C (fast_hot_wcs, fast_cold_wcs). Every row was met at every crossing. The offset and settle rows, which depend on mismatch, and the function row were not run there.
+The locked corners pair slow devices with low supply and worst-case passives, and fast devices with high supply and best-case passives. `make crossed` runs the shorter benches on the extracted blocks, without mismatch, at six crossings: ss at 1.32 V and 125 C (slow_hot_high), ff at 1.08 V and -40 C (fast_cold_low), ss with bcs passives at 1.08 V and -40 C and at 125 C (slow_cold_bcs, slow_hot_bcs), and ff with wcs passives at 1.32 V and 125 C and at -40 C (fast_hot_wcs, fast_cold_wcs). Every row was met at every crossing. The offset and settle rows, which depend on mismatch, and the function row were not run there. Recorded at commit dabeb5b.
 
 .. list-table::
    :header-rows: 1
@@ -197,12 +197,12 @@ The channel testbench around the model also runs in Verilator, which starts ever
 Start-up term in the model's gain fit
 -------------------------------------
 
-The model testbench starts each code with the summing node's charge at rest, and the tone's first cycles leave a term that decays through Rf times Cf, tens of cycles at 1 MHz. A fit of sine and cosine alone over ten cycles read the gain 0.002 dB off (model bench at tt, `signoff sim signoff/ladrix.toml model --corner tt`). The fit now takes offset and slope with the sine and cosine.
+The model testbench starts each code with the summing node's charge at rest, and the tone's first cycles leave a term that decays through Rf times Cf, tens of cycles at 1 MHz. A fit of sine and cosine alone over ten cycles read the gain 0.002 dB off (model bench at tt, `signoff sim signoff/ladrix.toml model --corner tt`). The fit now takes offset and slope with the sine and cosine. Recorded at commit 59d397f.
 
 Routing tracks of the controller
 --------------------------------
 
-The ihp-sg13g2 platform's track script puts 0.48 um on the horizontal layers and 0.42 um on the vertical ones, the swap of the standard cells' grid, so the router's pin access searches off-grid. With the platform's tracks and its layer adjustment of 0.05, a run of benches/flow.sh took 80 s in pin access and 116 s in detailed routing (the flow's own step logs). flow/make_tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and flow/fastroute.tcl an adjustment of 0.3, and the same steps took 21 s and 49 s. Both routes ended with no violation. The two changes were made together, so the saving is not split between them.
+The ihp-sg13g2 platform's track script puts 0.48 um on the horizontal layers and 0.42 um on the vertical ones, the swap of the standard cells' grid, so the router's pin access searches off-grid. With the platform's tracks and its layer adjustment of 0.05, a run of benches/flow.sh took 80 s in pin access and 116 s in detailed routing (the flow's own step logs). flow/make_tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and flow/fastroute.tcl an adjustment of 0.3, and the same steps took 21 s and 49 s. Both routes ended with no violation. The two changes were made together, so the saving is not split between them. Recorded at commit 59d397f.
 
 High-pass peak from Rf's body capacitance
 -----------------------------------------
@@ -231,7 +231,7 @@ A capacitor from a tap of Rf to the output returns a current that leads, and can
      - 0.955 dB at slow_hot, code 3
      - kept
 
-Other taps and sizes were run at slow_hot and fast_hot only: 1/4 with 7.5 and 8.5 um squares left 0.59 and 0.35 dB of peak at fast_hot, 1/8 with 6 and 7 um squares 0.97 and 0.75 dB, and the middle with 11.5 and 13.5 um squares 0.40 and 0.19 dB with 1.07 and 1.11 dB of flatness at slow_hot. The kept capacitor raises the normal-mode corner by about 12 %, to 24.3 kHz at fast_hot, and the input-referred noise at fast_hot from 31.5 uVrms (the CI run on f9c8e85) to 31.9 uVrms (`signoff sim signoff/ladrix.toml noise function --corner fast_hot,slow_hot`). The gain steps, the function row (0.147 dB at fast_hot, same run), and start-up (0.72 us), recovery (1.83 us) and the common-mode step (0.116 dB) at slow_cold (`signoff sim signoff/ladrix.toml startup recovery cm_step --corner slow_cold`) stayed met. Flatness at slow_hot, code 3, is set by the OTA's roll-off (about 0.9 dB of it at 8.125 MHz) and was 0.931 dB before the change.
+Other taps and sizes were run at slow_hot and fast_hot only: 1/4 with 7.5 and 8.5 um squares left 0.59 and 0.35 dB of peak at fast_hot, 1/8 with 6 and 7 um squares 0.97 and 0.75 dB, and the middle with 11.5 and 13.5 um squares 0.40 and 0.19 dB with 1.07 and 1.11 dB of flatness at slow_hot. The kept capacitor raises the normal-mode corner by about 12 %, to 24.3 kHz at fast_hot, and the input-referred noise at fast_hot from 31.5 uVrms (the CI run on f9c8e85) to 31.9 uVrms (`signoff sim signoff/ladrix.toml noise function --corner fast_hot,slow_hot`). The gain steps, the function row (0.147 dB at fast_hot, same run), and start-up (0.72 us), recovery (1.83 us) and the common-mode step (0.116 dB) at slow_cold (`signoff sim signoff/ladrix.toml startup recovery cm_step --corner slow_cold`) stayed met. Flatness at slow_hot, code 3, is set by the OTA's roll-off (about 0.9 dB of it at 8.125 MHz) and was 0.931 dB before the change. The runs named in this entry were made at commit fff1cda, with the power-down devices in, apart from the CI run on f9c8e85.
 
 Settle figure against the simulator's tolerance
 -----------------------------------------------
