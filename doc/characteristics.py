@@ -118,6 +118,17 @@ def table_rows(model_extras):
     return rows
 
 
+def printed(folder, name):
+    """The figure's values in a run folder: the bench's run.log, then a post script's post.log."""
+    run_log = folder / "run.log"
+    if not run_log.is_file():
+        raise RunError(f"{run_log}: missing")
+    values = parse_log(run_log, [name])[name]
+    if (folder / "post.log").is_file():
+        values += parse_log(folder / "post.log", [name])[name]
+    return values
+
+
 def parse_log(path, names):
     """The values of each wanted `name = value` line of a run log, in the order printed."""
     if not path.is_file():
@@ -162,12 +173,11 @@ class Runs:
         """One list of values for each sample (one list alone when the bench has no samples)."""
         results = []
         for folder in self.bench_folders(figure.run, figure.bench, corner, figure.sampled):
-            log = folder / "run.log"
-            values = parse_log(log, [figure.name])[figure.name]
+            values = printed(folder, figure.name)
             if not values:
-                raise RunError(f"{log}: {figure.name} was not printed")
+                raise RunError(f"{folder}: {figure.name} was not printed")
             if len(values) != figure.count:
-                raise RunError(f"{log}: {len(values)} values of {figure.name}, {figure.count} expected")
+                raise RunError(f"{folder}: {len(values)} values of {figure.name}, {figure.count} expected")
             results.append(values if figure.pick is None else [values[figure.pick]])
         return results
 
@@ -265,8 +275,7 @@ def model_extras(runs):
     extras = set()
     for name, *_ in MODEL_EXTRAS:
         for corner in CORNERS:
-            log = runs.bench_folders("model", "model", corner, False)[0] / "run.log"
-            if parse_log(log, [name])[name]:
+            if printed(runs.bench_folders("model", "model", corner, False)[0], name):
                 extras.add(name)
     return extras
 

@@ -40,8 +40,8 @@ def runs(tmp_path):
     return copy
 
 
-def log(runs, run, bench, folder):
-    return runs / run / "spec" / bench / folder / "run.log"
+def log(runs, run, bench, folder, name="run.log"):
+    return runs / run / "spec" / bench / folder / name
 
 
 def edit(path, old, new):
@@ -156,8 +156,18 @@ def test_unequal_sample_counts_fail(runs, tmp_path):
 
 
 def test_missing_figure_fails(runs, tmp_path):
-    edit(log(runs, "extracted", "powerdown", "slow_cold"), "wakeup_us = 7.4\n", "")
+    edit(log(runs, "extracted", "powerdown", "slow_cold", "post.log"), "wakeup_us = 7.4\n", "")
     fails(runs, tmp_path, "wakeup_us was not printed")
+
+
+def test_missing_post_log_fails(runs, tmp_path):
+    log(runs, "extracted", "stability", "slow_hot", "post.log").unlink()
+    fails(runs, tmp_path, "dm_phase_margin_deg was not printed")
+
+
+def test_garbled_post_log_fails(runs, tmp_path):
+    edit(log(runs, "extracted", "hd3", "tt", "post.log"), "hd3_dbc = -79.9", "hd3_dbc = -79.9 dBc")
+    fails(runs, tmp_path, "garbled")
 
 
 def test_extra_value_fails(runs, tmp_path):
