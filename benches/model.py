@@ -240,7 +240,7 @@ def deck_head(title, header, netlist, library):
 def ota_deck(head, opened, open_pins, vdd):
     # code 0: the segments' leads add under 1 fF to the output load at any code
     pins = {pin: pin for pin in open_pins}
-    pins.update({"vss": "0", "en1": "0", "en2": "0", "en4": "0", "fast": "0"})
+    pins.update({"vss": "0", "en1": "0", "en2": "0", "en4": "0", "fast": "0", "pd": "0"})
     return head + f"""{opened}
 
 vsupply vdd 0 {vdd}

@@ -37,7 +37,12 @@ def test_side_network_is_the_p_side_without_the_ota():
     assert "xarray_p in sum out x1a x1b x2 x4 vss vga_array" in lines
     assert "xfeedback_p vss sum out fast vga_feedback" in lines
     assert open_pins[-4:] == ["ota_inp", "ota_inn", "sum_p", "sum_n"]
-    assert "xota vdd vss ota_inp ota_inn outp outn cmfb pbias vga_ota" in opened.splitlines()
+    assert "xota vdd vss ota_inp ota_inn outp outn cmfb pbias pd vga_ota" in opened.splitlines()
+
+    # the ota deck powers the channel up: a floating pd left the ota off at slow_cold and slow_hot
+    deck = model_bench.ota_deck("", opened, open_pins, 1.2)
+    instance = next(line.split() for line in deck.splitlines() if line.startswith("xdut "))
+    assert instance[1 + open_pins.index("pd")] == "0"
 
 
 def write_ota_table(path, frequency, gain, admittance):
