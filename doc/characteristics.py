@@ -110,23 +110,22 @@ def table_rows(model_extras):
             "code 3, 1 MHz, 10 us after a step of +0.15 and -0.15 V", "within 0.5", 3,
             extracted("cm_step", "gain_change_db", 2)),
         Row("Supply current in power-down (uA)", "vdd and vcm source together, 10 us after pd rises",
-            "at most 1 at tt, 10 at every corner", 3, extracted("powerdown", "pd_current_ua", 1)),
+            "at most 1 at tt, 10 at every corner", 4, extracted("powerdown", "pd_current_ua", 1)),
         Row("Wake-up time (us)", "code 3, from enable rising", "at most 8", 2, extracted("powerdown", "wakeup_us", 1)),
-        Row("Gain after wake-up (dB)", "code 3, 1 MHz, 2 us after the hold, against the steady gain", "within 0.5", 3,
+        Row("Gain after wake-up (dB)", "code 3, 1 MHz, 2 us after the hold, against the steady gain", "within 0.5", 4,
             extracted("powerdown", "wakeup_gain_db", 1)),
     ]
     return rows
 
 
 def printed(folder, name):
-    """The figure's values in a run folder: the bench's run.log, then a post script's post.log."""
-    run_log = folder / "run.log"
-    if not run_log.is_file():
-        raise RunError(f"{run_log}: missing")
-    values = parse_log(run_log, [name])[name]
+    """The figure's values in a run folder: a deck's run.log or a command's command.log, then post.log."""
+    logs = [folder / log for log in ("run.log", "command.log") if (folder / log).is_file()]
+    if not logs:
+        raise RunError(f"{folder}: run.log or command.log missing")
     if (folder / "post.log").is_file():
-        values += parse_log(folder / "post.log", [name])[name]
-    return values
+        logs.append(folder / "post.log")
+    return [value for log in logs for value in parse_log(log, [name])[name]]
 
 
 def parse_log(path, names):

@@ -3,16 +3,17 @@ Ladrix baseband VGA channel
 
 Ladrix is one channel of a baseband variable-gain amplifier for a direct-conversion IEEE 802.11a receiver. One channel follows each quadrature mixer. It gives 0, 6, 12 or 18 dB from a two-bit code, blocks the mixer's DC offset, and drives a 1 pF ADC sampling capacitor on each output. It is built on the sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 125 C.
 
-The channel is a capacitive-feedback amplifier around a fully differential two-stage Miller OTA with a PMOS input pair. On each side a cap_cmim array of 1, 1, 2 and 4 units of 0.5 pF couples the input to the summing node, and one unit (Cf) closes the loop, so the gain is a capacitor ratio and the array itself blocks the input's DC. An rhigh resistor of 22 Mohm (Rf) across each Cf sets the high-pass corner and holds the OTA at unity gain at DC, so the OTA's offset reaches the output unamplified at every code. A 200 kohm rppd branch (Rfast) with a series switch can be closed across each Cf to raise the corner about 100 times while the channel settles. A resistive-sense common-mode loop holds the output common mode at vcm.
+The channel is a capacitive-feedback amplifier around a fully differential two-stage Miller OTA with a PMOS input pair. On each side a cap_cmim array of 1, 1, 2 and 4 units of 0.5 pF couples the input to the summing node, and one unit (Cf) closes the loop, so the gain is a capacitor ratio and the array itself blocks the input's DC. An rhigh resistor of 22 Mohm (Rf) across each Cf sets the high-pass corner and holds the OTA at unity gain at DC, so the OTA's offset reaches the output unamplified at every code. A 0.14 pF cap_cmim (Ctap) from a tap a quarter of the way along Rf, counted from the summing node, to the output cancels the lag of Rf's body capacitance, which would otherwise make the response peak about 1.4 dB above the in-band gain just above the corner. A 200 kohm rppd branch (Rfast) with a series switch can be closed across each Cf to raise the corner about 100 times while the channel settles. A resistive-sense common-mode loop holds the output common mode at vcm.
 
-Segments are switched at their top plates. A connected segment ties its top plate to the summing node, and a parked one ties it to vcm, so the input sees eight units at every code and a code change moves none of the mixer's DC onto the summing node. The controller decodes the code into segment enables and closes the fast-settle branch during reset, for 255 cycles of the 40 MHz clock after reset, and for a programmed number of cycles after every code change.
+Segments are switched at their top plates. A connected segment ties its top plate to the summing node, and a parked one ties it to vcm, so the input sees eight units at every code and a code change moves none of the mixer's DC onto the summing node. The controller decodes the code into segment enables and closes the fast-settle branch during reset, for 255 cycles of the 40 MHz clock after reset, and for a programmed number of cycles after every code change. While its enable input is low it powers the channel down through pd, and it wakes the channel with the same 255-cycle hold as after reset.
 
 Block diagram
 -------------
 
 ::
 
-                    +------------- Rf (rhigh) --------------+
+                    +-- Rf/4 --+------ 3 Rf/4 (rhigh) ------+
+                    |          +-- Ctap (0.14 pF) ----------+
                     +-- sw -- Rfast (rppd) -----------------+
                     +------------- Cf (1 unit) -------------+
                     |                                       |
@@ -22,9 +23,9 @@ Block diagram
           +-[4]-x4 -+ (to vcm)      CMFB: outp, outn sensed, held at vcm
     inn --  the same array and feedback on the n side, from sum_n to outp
 
-          gain_code[1:0], settle_cycles[7:0], clk, rst_n
+          gain_code[1:0], settle_cycles[7:0], enable, clk, rst_n
                     |
-               vga_control --> en1, en2, en4, fast
+               vga_control --> en1, en2, en4, fast, pd
 
 The channel is non-inverting at its ports: in band, v(outp) - v(outn) = +G (v(inp) - v(inn)).
 
@@ -67,11 +68,15 @@ Pins
      - input
      - CMOS, vdd
      - closes the fast-settle branch
+   * - pd
+     - input
+     - CMOS, vdd
+     - powers the channel down while high, from the controller
 
 Controller
 ----------
 
-vga_control runs on the 40 MHz clock. gain_code and settle_cycles are synchronous to it. rst_n asserts asynchronously and releases through a two-stage synchroniser.
+vga_control runs on the 40 MHz clock. gain_code, settle_cycles and enable are synchronous to it. rst_n asserts asynchronously and releases through a two-stage synchroniser.
 
 .. list-table::
    :header-rows: 1
@@ -92,16 +97,61 @@ vga_control runs on the 40 MHz clock. gain_code and settle_cycles are synchronou
    * - settle_cycles[7:0]
      - input
      - hold length in clock cycles, pin-programmed
+   * - enable
+     - input
+     - low powers the channel down, sampled on every clock edge
    * - en1, en2, en4
      - output
      - 000, 100, 110 and 111 for codes 0 to 3
    * - fast
      - output
-     - high during reset and while the hold counter runs
+     - high during reset, while enable is low, and while the hold counter runs
+   * - pd
+     - output
+     - high during reset and while enable is low, to the channel's pd pin
 
 The code register takes gain_code on every edge, and the enables follow on the next edge. On the edge where the enables change, the hold counter loads the larger of settle_cycles and its remaining count, and fast stays high until the count reaches zero. A change during a hold therefore extends it and never cuts it short, and a count of zero gives no hold. Reset parks every segment (code 0) and holds fast. When reset releases, the counter loads 255 cycles (6.4 us) whatever settle_cycles holds.
 
-The controller is taken through the kit's OpenROAD flow by benches/flow.sh with flow/config.mk and flow/constraint.sdc (40 MHz clock, 5 ns input and output delays, 50 fF on each output). The routed block has 172 cells besides fill, 16 of them flip-flops, on a die of 100.8 by 100.8 um. It is timed on the flow's own extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a derate of 5 % early and late on cells and nets.
+Power-up, power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pd is high during reset and while enable is low, and fast is held with it. Power-up after reset and wake-up after enable rises are therefore one sequence, which ends with the same 255-cycle hold. The code register keeps following gain_code while enable is low, so a code can be set while the channel is powered down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 16 30
+
+   * - Event
+     - pd
+     - fast
+     - en1, en2, en4
+     - Hold counter
+   * - rst_n low (asynchronous)
+     - high
+     - high
+     - 000
+     - loads 255
+   * - every edge while enable is low
+     - high
+     - high
+     - follow the code
+     - stays at 255
+   * - first edge with enable high, after reset has left the synchroniser
+     - falls
+     - high
+     - follow the code
+     - counts down from 255
+   * - 255th edge after the last edge that saw reset or enable low
+     - low
+     - falls
+     - follow the code
+     - reaches zero
+
+In the channel, pd high pulls pbias to vdd, so every PMOS source is off, pulls cmfb low to turn off the first-stage loads, and pulls both first-stage outputs low, so that the second-stage drivers cannot sink their current into the output hold. Two NMOS switches hold outp and outn on vcm, and a series switch opens the ibias path, so that a chip reference that stays on is not sunk. With fast held, the summing nodes follow the outputs through Rfast, so the input array and Cf rest at their operating points and the channel wakes into them. The Miller capacitors rest about 0.4 V from their operating points and recharge within the hold. The switch drivers stay powered, so the parked plates stay on vcm.
+
+The controller sees enable only on a clock edge, and the hold counts clock edges. The clock must therefore run for pd to follow enable and for the hold to end. A clock stopped during the hold leaves fast high, with the high-pass corner about 100 times higher. A code that reaches the register on the last edge before wake-up changes the enables on the waking edge, and its own hold of settle_cycles outlasts the wake-up hold only when settle_cycles is 255.
+
+The controller is taken through the kit's OpenROAD flow by benches/flow.sh with flow/config.mk and flow/constraint.sdc (40 MHz clock, 5 ns input and output delays, 50 fF on en1, en2, en4 and fast, 100 fF on pd). The routed block has 172 cells besides fill, 17 of them flip-flops, on a die of 97.9 by 97.9 um. It is timed on the flow's own extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a derate of 5 % early and late on cells and nets.
 
 .. list-table::
    :header-rows: 1
@@ -112,21 +162,24 @@ The controller is taken through the kit's OpenROAD flow by benches/flow.sh with 
      - Result
    * - worst setup slack, slow and fast
      - at least 0 ns
-     - 17.29 ns (slow)
+     - 17.06 ns (slow)
    * - worst hold slack, slow and fast
      - at least 0 ns
-     - 0.106 ns (fast)
+     - 0.101 ns (fast)
    * - detailed-route violations
+     - none
+     - 0
+   * - antenna violations, detailed router's check
      - none
      - 0
    * - failed checks of the testbench around the model, Icarus and Verilator
      - none
-     - 0 of 13,075 in each
+     - 0 of 46,862 in each
    * - outputs unknown after reset, Icarus
      - none
-     - 0 in 8,909 samples
+     - 0 in 9,833 samples
 
-The testbench (tb/vga_channel_tb.sv) drives the controller and the model together. It steps every ordered pair of codes at settle_cycles of 0, 1, 40 and 255, changes the code just before and after a clock edge, during a hold and during reset, and checks the enables and fast against a reference on every cycle, the hold length of each change, and the model's output when fast falls. The reset test (tb/vga_reset_tb.sv) asserts reset at power-up with every input unknown, during a hold, at and near clock edges and at fixed-seed random times, and counts unknown outputs on both clock edges. These figures come from ``signoff sim signoff/ladrix.toml logic flow``.
+The testbench (tb/vga_channel_tb.sv) drives the controller and the model together. It steps every ordered pair of codes at settle_cycles of 0, 1, 40 and 255, changes the code just before and after a clock edge, during a hold and during reset, and checks the enables, fast and pd against a reference on every cycle, the hold length of each change, and the model's output when fast falls. Its power-down sequences lower enable from a steady code and during a hold, change the code while the channel is powered down, toggle enable on successive edges and close to a clock edge, and assert reset during power-down and together with enable low, released in either order and together. Each wake-up is checked for the full 255-cycle hold whatever settle_cycles holds, and the model's outputs are checked on vcm while pd is high. The reset test (tb/vga_reset_tb.sv) asserts reset at power-up with every input unknown, enable included, during a hold, at and near clock edges, during power-down, together with enable low, and at fixed-seed random times, and counts unknown outputs, pd among them, on both clock edges. These figures come from ``signoff sim signoff/ladrix.toml logic flow --corner tt --out build/datasheet_logic`` on the current design. The cell count and the die are read from the routed database that this run leaves in build/flow.
 
 Operating conditions
 --------------------
@@ -170,263 +223,16 @@ Electrical characteristics
 
 The source column says what was simulated. Extracted means that vga_ota, vga_cmfb and both vga_array instances come from their drawn layouts (Magic's capacitance extraction, parallel fingers merged) and the switches, feedback and bias from their netlists with the kit's junction areas and estimated wire loads. Schematic means every block from its netlist. Model means rtl/vga_channel_model.sv with the parameters of the model bench's block runs at the same corner.
 
-Rows without a note come from these runs of the current design, at the four corners:
+The table is written by doc/characteristics.py from the runs of ``make datasheet`` on the current design, at the four corners, and is not edited by hand:
 
-- extracted: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability function startup recovery cm_step --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet``
+- extracted: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability function startup recovery cm_step powerdown --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet``
 - schematic: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability --schematic --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_schematic``
 - model: ``signoff sim signoff/ladrix.toml model --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_model``
+- mismatch, for the offset and settle rows: ``signoff sim signoff/ladrix.toml offset settle --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_mismatch`` (``make mismatch``), extracted, over the fixed-seed samples of their rows
 
-These are the three steps of ``make datasheet``. The offset and settle rows run over mismatch samples and come from ``signoff run signoff/ladrix.toml`` in the CI run on commit f9c8e85. Every figure that both runs print agrees.
+The offset row gives the worst code's mean and 3 sigma over the samples, the larger of the mean less and plus 3 sigma in magnitude, and the settle row the largest error of any sample after either change. Both leave the minimum out. Where a row has one value for each code, mode or step, the typical column gives their range at tt. The three power-down rows come from the powerdown bench, which runs code 3 through the controller with enable low for 13 us and a chip reference, a kit PMOS mirror from vdd, left on. Its power-down current is the mean of the currents from vdd and from the vcm source over 2 us from 10 us after pd rises. The model's rows compare it with the extracted channel at the same corner, in the model bench's own run of the transistors.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 22 11 9 11 9 12
-
-   * - Parameter
-     - Conditions
-     - Source
-     - Min
-     - Typ
-     - Max
-     - Limit
-   * - Gain, code 0 (dB)
-     - 1 MHz
-     - extracted
-     - -0.087
-     - -0.041
-     - -0.029
-     -
-   * -
-     -
-     - schematic
-     - -0.095
-     - -0.051
-     - -0.039
-     -
-   * -
-     -
-     - model
-     - -0.060
-     - -0.027
-     - -0.015
-     -
-   * - Gain, code 1 (dB)
-     - 1 MHz
-     - extracted
-     - 5.912
-     - 5.962
-     - 5.977
-     -
-   * -
-     -
-     - schematic
-     - 5.912
-     - 5.961
-     - 5.974
-     -
-   * -
-     -
-     - model
-     - 5.941
-     - 5.979
-     - 5.994
-     -
-   * - Gain, code 2 (dB)
-     - 1 MHz
-     - extracted
-     - 11.893
-     - 11.954
-     - 11.973
-     -
-   * -
-     -
-     - schematic
-     - 11.907
-     - 11.964
-     - 11.981
-     -
-   * -
-     -
-     - model
-     - 11.933
-     - 11.981
-     - 11.999
-     -
-   * - Gain, code 3 (dB)
-     - 1 MHz
-     - extracted
-     - 17.855
-     - 17.933
-     - 17.960
-     -
-   * -
-     -
-     - schematic
-     - 17.875
-     - 17.948
-     - 17.972
-     -
-   * -
-     -
-     - model
-     - 17.899
-     - 17.965
-     - 17.992
-     -
-   * - Gain step between adjacent codes (dB)
-     - 1 MHz, three steps
-     - extracted
-     - 5.962
-     - 5.979 to 6.004
-     - 6.006
-     - 5.77 to 6.27
-   * -
-     -
-     - schematic
-     - 5.968
-     - 5.984 to 6.012
-     - 6.014
-     -
-   * - Model gain error (dB)
-     - 1 MHz, every code, model against extracted
-     - model
-     - 0.015
-     - 0.015 to 0.033
-     - 0.044
-     - at most 0.3
-   * - -3 dB bandwidth (MHz)
-     - code 3 lowest, code 0 highest
-     - extracted
-     - 16.4
-     - 22.6 to 45.1
-     - 50.7
-     - at least 10
-   * -
-     -
-     - schematic
-     - 16.7
-     - 22.9 to 44.7
-     - 50.7
-     -
-   * - High-pass corner, normal mode (kHz)
-     - every code
-     - extracted
-     - 7.6
-     - 11.9 to 12.0
-     - 21.9
-     - at most 30 (stretch)
-   * -
-     -
-     - schematic
-     - 7.6
-     - 12.0
-     - 21.9
-     -
-   * - Input-referred noise (uVrms)
-     - code 3, 100 kHz to 10 MHz, source excluded
-     - extracted
-     - 22.9
-     - 25.0
-     - 31.5
-     - at most 45 (stretch 35)
-   * -
-     -
-     - schematic
-     - 22.5
-     - 24.5
-     - 30.9
-     -
-   * - HD3 (dBc)
-     - code 3, 1 MHz, 0.8 Vpp differential out
-     - extracted
-     - -83.4
-     - -79.9
-     - -71.9
-     - at most -50
-   * -
-     -
-     - schematic
-     - -84.3
-     - -80.8
-     - -72.9
-     -
-   * - Output offset, mean and 3 sigma (mV)
-     - 30 samples, worst code
-     - extracted
-     -
-     - 1.99
-     - 2.68
-     - within 15
-   * - Settle error 2 us after a code change (mV)
-     - 20 mV DC in, code 0 to 3 and back, 10 samples
-     - extracted
-     -
-     - 0.17
-     - 0.97
-     - at most 2
-   * - Supply current (mA)
-     - code 3
-     - extracted
-     - 0.932
-     - 1.022
-     - 1.082
-     - at most 2.4 at tt
-   * - Gain error with the controller (dB)
-     - 50 mVpp, 1 MHz, codes 0 to 3
-     - extracted
-     - 0.036
-     - 0.065
-     - 0.148
-     - at most 0.5
-   * - Differential phase margin (deg)
-     - every code, both modes
-     - extracted
-     - 69.3
-     - 72.7 to 95.9
-     - 106.7
-     - at least 45
-   * -
-     -
-     - schematic
-     - 71.6
-     - 75.5 to 98.1
-     - 109.6
-     -
-   * - Common-mode phase margin (deg)
-     - every code, both modes
-     - extracted
-     - 61.4
-     - 70.2 to 71.1
-     - 74.7
-     - at least 45
-   * -
-     -
-     - schematic
-     - 62.8
-     - 71.3 to 71.8
-     - 75.7
-     -
-   * - Start-up from 0 V (us)
-     - from vdd at 90 %
-     - extracted
-     - 0.72
-     - 0.75
-     - 0.75
-     - at most 20
-   * - Recovery by a 1 us reset (us)
-     - code 3, after a 0 to 0.6 V input common-mode step
-     - extracted
-     - 0.60
-     - 0.90
-     - 1.90
-     - at most 20
-   * - Gain change after an input common-mode step (dB)
-     - code 3, 1 MHz, 10 us after a step of +0.15 and -0.15 V
-     - extracted
-     - 0.028
-     - 0.028 to 0.062
-     - 0.142
-     - within 0.5
+.. include:: characteristics.rst
 
 The supply current is the same in both sources, because extraction adds only capacitance.
 
@@ -445,7 +251,7 @@ Code changes with the controller in the loop (function bench at tt, extracted): 
 
 .. image:: plots/code_change.png
 
-The curves are drawn by doc/plots/datasheet.py from the runs of ``make datasheet`` and ``make overload``.
+These three curves are drawn by doc/plots/datasheet.py from the extracted run of ``make datasheet`` on the current design. The overload curve in the application notes is the one that the same script drew from the ``make overload`` record at commit f9c8e85, kept with that record.
 
 Real-number model
 -----------------
@@ -456,71 +262,18 @@ rtl/vga_channel_model.sv models the channel from its block parameters, with the 
 - the ideal output balances that charge against Cin times the input over CF, so the in-band gain is Cin over CF;
 - the feedback factor is beta = CF / (CF + Cin + CP), and the closed loop is A0 beta / ((1 + s/wa)(1 + s/wp2) + A0 beta), with wa = 2 pi F_UNITY / A0 and wp2 = 2 pi F_P2;
 - a segment that connects brings the charge of its top plate, parked at vcm, so the OTA's offset steps the output by the segment's capacitance over CF times that offset, and the hold removes the step;
-- the outputs sit at vcm plus CM_ERROR, and at DC the differential output is OFFSET.
+- the outputs sit at vcm plus CM_ERROR, and at DC the differential output is OFFSET;
+- while pd is high the outputs sit at vcm and the summing nodes follow them, so the model wakes as the channel does.
+
+The model's high-pass response is first order. It leaves out Rf's body capacitance and Ctap, which shape the channel's response near the corner.
 
 The model bench (benches/model.py) simulates the blocks at the corner it is given and writes the model's parameters: the OTA's DC gain, gain-bandwidth product and second pole with its channel load, each segment's capacitance and Cf from the drawn array, Cp from the summing node with every other block on it, and Rf and Rfast from DC runs of the feedback block. It then runs the model at 1 MHz at each code in Icarus and compares it with the same bench's run of the transistor channel.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
+The parameters below come from the model run of ``make datasheet`` above (build/datasheet_model) and are written into the table by doc/characteristics.py.
 
-   * - Parameter
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - C1A, C1B (fF)
-     - 502.3, 501.6
-     - 551.9, 551.2
-     - 552.2, 551.5
-     - 452.8, 452.1
-   * - C2, C4 (fF)
-     - 1003.4, 2006.9
-     - 1102.5, 2205.1
-     - 1103.2, 2206.4
-     - 904.4, 1808.8
-   * - CF (fF)
-     - 501.0
-     - 550.6
-     - 550.9
-     - 451.5
-   * - CP (fF)
-     - 1926
-     - 1905
-     - 1809
-     - 1939
-   * - A0 (dB)
-     - 60.6
-     - 63.0
-     - 58.6
-     - 56.7
-   * - F_UNITY (MHz)
-     - 339
-     - 343
-     - 238
-     - 315
-   * - F_P2 (MHz)
-     - 266
-     - 407
-     - 218
-     - 188
-   * - RF (Mohm)
-     - 22.0
-     - 32.0
-     - 21.9
-     - 13.1
-   * - RFAST (kohm)
-     - 199
-     - 218
-     - 225
-     - 183
-   * - CM_ERROR (mV)
-     - -2.5
-     - 7.4
-     - -11.3
-     - -16.5
+.. include:: model_parameters.rst
 
-OFFSET is below 0.1 uV at every corner, because the runs have no mismatch. The model reads 0.015 to 0.044 dB high at every code and corner. Two effects that it leaves out account for most of this: the coupling from the output to the connected segments' top plates, which adds to Cf (about 0.02 dB at code 3), and the OTA's input conductance and Rf's distributed loss on the summing node (about 0.01 dB at every code). These shares come from a trial of the model bench at tt with both effects added to the loop equation, which left 0.002 to 0.007 dB. The trial's script was not kept.
+OFFSET is below 0.1 uV at every corner, because the runs have no mismatch. The model gain error row of the electrical characteristics gives the model's distance from the transistors at 1 MHz. In the model run above the model reads 0.035 to 0.054 dB low at tt, slow_cold and slow_hot and 0.034 to 0.044 dB high at fast_hot. The model leaves out Ctap, and the extracted channel's 1 MHz gain at tt is about 0.07 dB higher at every code in the runs above than in the runs of ``make datasheet`` recorded at commit f9c8e85, before Ctap was added. Two effects that the model leaves out accounted for most of it at commit f9c8e85, where the model read 0.015 to 0.044 dB high at every code and corner: the coupling from the output to the connected segments' top plates, which adds to Cf (about 0.02 dB at code 3), and the OTA's input conductance and Rf's distributed loss on the summing node (about 0.01 dB at every code). These shares come from a trial of the model bench at tt, recorded with commit 59d397f, with both effects added to the loop equation, which left 0.002 to 0.007 dB. The trial's script was not kept. The design has changed since by the Rf tap capacitor and the power-down devices, and the trial has not been repeated.
 
 Drawn blocks
 ------------
@@ -536,13 +289,13 @@ Drawn blocks
      - 113.6 x 94.5 um
      - 10,735 um2
    * - vga_cmfb
-     - 70.3 x 78.1 um
-     - 5,486 um2
+     - 69.0 x 78.1 um
+     - 5,385 um2
    * - vga_array (one side, used twice)
      - 125.2 x 112.2 um
      - 14,047 um2
 
-The outlines are those of the GDS that ``make layout`` builds. Each block is drawn by a klayout.db script under layout/ and is clean in the kit's DRC and LVS decks (``signoff run signoff/vga_ota.toml`` and its two siblings). The pictures are rendered from the built GDS by doc/plots/layouts.py.
+The outlines are those of the GDS that ``make layout`` builds on the current design. Each block is drawn by a klayout.db script under layout/, and its own configuration (``signoff run signoff/vga_ota.toml`` and its two siblings) checks it in the kit's DRC and LVS decks. Those checks were last recorded clean in the CI run on commit f9c8e85, before the power-down devices were drawn into vga_ota and vga_cmfb. The pictures are rendered from the built GDS by doc/plots/layouts.py.
 
 .. image:: plots/vga_ota.png
 
@@ -556,12 +309,19 @@ Application notes
 Input common-mode steps without a reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The array couples an input common-mode step onto the summing nodes, about 0.6 of the step at code 3, and in normal mode only Rf brings them back (about 1 ms at slow_cold). At slow_cold the channel keeps its 1 MHz gain within 0.5 dB 10 us after a step of +0.15 V or -0.3 V. A larger rising step takes the input pair out of headroom. The mixer's common mode must therefore stay within +0.15 V and -0.3 V of its level at the last reset or code change (``signoff sim signoff/ladrix.toml cm_step --corner slow_cold --at step=0.15,0.2,0.25,0.3,0.35``, extracted, recorded in the design notes). The cm_step row holds +0.15 V and -0.15 V at every corner.
+The array couples an input common-mode step onto the summing nodes, about 0.6 of the step at code 3, and in normal mode only Rf brings them back (about 1 ms at slow_cold). At slow_cold the channel keeps its 1 MHz gain within 0.5 dB 10 us after a step of +0.15 V or -0.3 V. A larger rising step takes the input pair out of headroom. The mixer's common mode must therefore stay within +0.15 V and -0.3 V of its level at the last reset, wake-up or code change (``signoff sim signoff/ladrix.toml cm_step --corner slow_cold --at step=0.15,0.2,0.25,0.3,0.35``, extracted, recorded in the design notes). That sweep was run at commit defa195, and the design has changed since by the Rf tap capacitor and the power-down devices. The cm_step row, rerun on the current design in the table above, holds +0.15 V and -0.15 V at every corner.
 
 Reset after the mixer turns on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When the mixer turns on, the input common mode steps from 0 to 0.6 V. At code 3 and 1.08 V this lifts the summing nodes far enough to turn the input pair off and latch the outputs. A reset of 1 us closes the fast-settle branch and frees the channel, which is back in its start-up bands 0.6 to 1.9 us after the reset begins (recovery row in the table above). The system should assert rst_n for at least 1 us after the mixer is turned on, or change the code, which closes the branch for settle_cycles.
+When the mixer turns on, the input common mode steps from 0 to 0.6 V. At code 3 and 1.08 V this lifts the summing nodes far enough to turn the input pair off and latch the outputs. A reset of 1 us closes the fast-settle branch and frees the channel, which is back in its start-up bands within the time of the recovery row in the table above, counted from the start of the reset. The system should assert rst_n for at least 1 us after the mixer is turned on, or change the code, which closes the branch for settle_cycles.
+
+Powering down between packets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+802.11a allows 16 us (SIFS) between the end of a transmission and the next reception. The receive channels can be powered down while the station transmits, by holding enable low, and woken by raising enable when the transmission ends. The wake-up row allows 8 us from enable rising until the outputs and summing nodes have settled and fast has fallen, which leaves half of the 16 us to the rest of the receiver. The gain code for the next reception can be set while the channel is powered down.
+
+The 40 MHz clock must run from the edge on which enable rises until the 255-cycle hold has ended, and the chip reference can stay on, because pd opens the ibias path. The mixer's common mode should reach its receive level early in the hold, because once the hold ends only Rf takes up a common-mode step (see the first note). The power-down current is set by leakage. Its rows hold it to 1 uA at tt and 10 uA at every corner, and the measured figures are in the table above.
 
 Recovery from overload
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -581,14 +341,14 @@ At code 3 an input tone of four times full scale (0.4 Vpp differential at 1 MHz,
      - 19.6
      - 6.6
 
-From ``make overload`` (``signoff sim benches/records.toml overload --corner fast_hot --schematic``), schematic, fast_hot. A code change or a reset after an overload closes the fast-settle branch, whose time constant with Cf is about 0.1 us (RFAST times CF in the model's parameters), in place of the 6 us of Rf times Cf at fast_hot. This was not simulated.
+From ``make overload`` (``signoff sim benches/records.toml overload --corner fast_hot --schematic``), schematic, fast_hot, recorded at commit f9c8e85. The design has changed since by the Rf tap capacitor and the power-down devices, and the record has not been rerun. A code change or a reset after an overload closes the fast-settle branch, whose time constant with Cf is about 0.1 us (RFAST times CF in the model's parameters), in place of the 6 us of Rf times Cf at fast_hot. This was not simulated.
 
 .. image:: plots/overload.png
 
 Long records
 ------------
 
-These runs are too long for CI and are make targets. Their results are recorded here, failures included.
+These runs are too long for CI and are make targets. Their results are recorded here, failures included. Each was run on an earlier design, at the commit named in the table, before the Rf tap capacitor and the power-down devices were added, and none has been rerun since.
 
 .. list-table::
    :header-rows: 1
@@ -598,11 +358,11 @@ These runs are too long for CI and are make targets. Their results are recorded 
      - Run
      - Result
    * - ``make offset300``
-     - ``signoff sim signoff/ladrix.toml offset --corner tt,fast_hot --samples 300``, extracted
+     - ``signoff sim signoff/ladrix.toml offset --corner tt,fast_hot --samples 300``, extracted, at commit f9c8e85
      - every code within 15 mV at 3 sigma: worst 2.67 mV at fast_hot (code 3), 1.97 mV at tt. Single samples from -2.44 to +2.48 mV. Gate current into the summing node at most 1.36 nA at fast_hot. Output common mode against vcm from -40.9 to +21.8 mV. Nothing failed.
    * - ``make crossed``
-     - six crossings of process, supply, temperature and passives on the extracted blocks, without mismatch (benches/crossed.toml)
+     - six crossings of process, supply, temperature and passives on the extracted blocks, without mismatch (benches/crossed.toml), at commit dabeb5b
      - every row run was met. Worst bandwidth 18.2 MHz, noise 33.8 uVrms, common-mode phase margin 59.4 deg, HD3 -71.8 dBc. Offset, settle and function were not run there. The results are in the design notes.
    * - ``make overload``
-     - ``signoff sim benches/records.toml overload --corner fast_hot --schematic``
+     - ``signoff sim benches/records.toml overload --corner fast_hot --schematic``, at commit f9c8e85
      - 22.7 mV 2 us and 19.6 mV 5 us after a 4x overload at code 3 (see above). No limit applies.

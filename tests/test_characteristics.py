@@ -70,8 +70,8 @@ def test_known_runs(runs, tmp_path):
     assert rows[("Input-referred noise (uVrms)", "extracted")][1:4] == ("20.0", "25.0", "30.0")
     assert rows[("Input-referred noise (uVrms)", "schematic")][1:4] == ("21.0", "24.0", "33.0")
     assert rows[("HD3 (dBc)", "extracted")][1:4] == ("-83.4", "-79.9", "-71.9")
-    assert rows[("Supply current in power-down (uA)", "extracted")][1:4] == ("0.050", "0.250", "7.125")
-    assert rows[("Gain after wake-up (dB)", "extracted")][1:4] == ("-0.200", "-0.050", "0.100")
+    assert rows[("Supply current in power-down (uA)", "extracted")][1:4] == ("0.0500", "0.2500", "7.1250")
+    assert rows[("Gain after wake-up (dB)", "extracted")][1:4] == ("-0.2000", "-0.0500", "0.1000")
 
     # one value a code: the typical column spans the codes at tt
     assert rows[("-3 dB bandwidth (MHz)", "extracted")][1:4] == ("16.4", "22.6 to 45.1", "50.7")
@@ -108,13 +108,13 @@ def test_model_parameters(runs, tmp_path):
 
 
 def test_model_parameter_missing_fails(runs, tmp_path):
-    edit(log(runs, "model", "model", "slow_cold"), "cf_ff = 550.6\n", "")
+    edit(log(runs, "model", "model", "slow_cold", "command.log"), "cf_ff = 550.6\n", "")
     fails(runs, tmp_path, "cf_ff was not printed")
 
 
 def test_model_figures_that_were_not_printed_have_no_row(runs, tmp_path):
     for corner in ["tt", "slow_cold", "slow_hot", "fast_hot"]:
-        path = log(runs, "model", "model", corner)
+        path = log(runs, "model", "model", corner, "command.log")
         path.write_text("\n".join(line for line in path.read_text().splitlines()
                                   if not line.startswith("model_phase_error_deg")) + "\n")
     output = tmp_path / "characteristics.rst"
@@ -123,12 +123,12 @@ def test_model_figures_that_were_not_printed_have_no_row(runs, tmp_path):
 
 
 def test_model_figure_missing_at_one_corner_fails(runs, tmp_path):
-    edit(log(runs, "model", "model", "slow_hot"), "model_phase_error_deg = 2.0\n", "")
+    edit(log(runs, "model", "model", "slow_hot", "command.log"), "model_phase_error_deg = 2.0\n", "")
     fails(runs, tmp_path, "3 values of model_phase_error_deg")
 
 
 def test_model_error_missing_fails(runs, tmp_path):
-    path = log(runs, "model", "model", "fast_hot")
+    path = log(runs, "model", "model", "fast_hot", "command.log")
     path.write_text("\n".join(line for line in path.read_text().splitlines()
                               if not line.startswith("model_error_db")) + "\n")
     fails(runs, tmp_path, "model_error_db was not printed")
