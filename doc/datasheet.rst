@@ -341,14 +341,14 @@ At code 3 an input tone of four times full scale (0.4 Vpp differential at 1 MHz,
      - 19.6
      - 6.6
 
-From ``make overload`` (``signoff sim benches/records.toml overload --corner fast_hot --schematic``), schematic, fast_hot, recorded at commit f9c8e85. The design has changed since by the Rf tap capacitor and the power-down devices, and the record has not been rerun. A code change or a reset after an overload closes the fast-settle branch, whose time constant with Cf is about 0.1 us (RFAST times CF in the model's parameters), in place of the 6 us of Rf times Cf at fast_hot. This was not simulated.
+From ``make overload`` (``signoff sim benches/records.toml overload --corner fast_hot --schematic``), schematic, fast_hot, as recorded at commit f9c8e85. The design has changed since by the Rf tap capacitor and the power-down devices. A code change or a reset after an overload closes the fast-settle branch, whose time constant with Cf is about 0.1 us (RFAST times CF in the model's parameters), in place of the 6 us of Rf times Cf at fast_hot. This was not simulated.
 
 .. image:: plots/overload.png
 
 Long records
 ------------
 
-These runs are too long for CI and are make targets. Their results are recorded here, failures included. Each was run on an earlier design, at the commit named in the table, before the Rf tap capacitor and the power-down devices were added, and none has been rerun since.
+These runs are too long for CI and are make targets. Their results are recorded here, failures included. The results below are those recorded on an earlier design, at the commit named in each row, before the Rf tap capacitor and the power-down devices were added.
 
 .. list-table::
    :header-rows: 1
