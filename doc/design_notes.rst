@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the channel was designed, with its cause and the fix that was kept. Unless an entry names another run, its figures come from operating-point, AC, noise and transient runs of the schematic channel, made by hand in ngspice at the corner named while the block was designed. Those scratch decks are not kept in the project; the benches under benches/ measure the same quantities at every corner. Runs named as `signoff sim` or `signoff run` were made with the project's configuration at the commit that introduced the entry, which the entry names. Every entry before the high-pass peak was recorded before the Rf tap capacitor and the power-down devices were added, so its figures describe the design at its commit, and the design has changed since. The datasheet's electrical characteristics give the current figures.
+Each entry is a failure met while the channel was designed, with its cause and the fix that was kept. Unless an entry names another run, its figures come from operating-point, AC, noise and transient runs of the schematic channel, made by hand in ngspice at the corner named while the block was designed. Those scratch decks are not kept in the project; the benches under benches/ measure the same quantities at every corner. Runs named as `signoff sim` or `signoff run` were made with the project's configuration at the commit that introduced the entry, which the entry names. Every entry before the one on the high-pass peak from Rf's body capacitance was recorded before the Rf tap capacitor and the power-down devices were added, so its figures describe the design at its commit, and the design has changed since. The datasheet's electrical characteristics give the current figures.
 
 Input pair headroom
 -------------------
