@@ -35,16 +35,15 @@ build/gds/%.gds: layout/%.py
 # benches and the model at the four corners, the mismatch runs and the overload record
 CORNERS := tt,slow_cold,slow_hot,fast_hot
 
-# signoff sim judges a row at every corner it runs, a row of tt alone too, so a missed row
-# must not stop the other runs: the tables record it, and the target still fails
+# The power-down bench runs at its rows' own corners, because --corner would also hold the
+# typical-only row to its 1 uA at the other corners.
 datasheet: rtl extracted overload mismatch
-	@status=0; \
-	signoff sim $(CONFIG) ac noise hd3 supply stability function startup recovery cm_step powerdown --corner $(CORNERS) -j $(JOBS) --out build/datasheet || status=1; \
-	signoff sim $(CONFIG) ac noise hd3 supply stability --schematic --corner $(CORNERS) -j $(JOBS) --out build/datasheet_schematic || status=1; \
-	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(JOBS) --out build/datasheet_model || status=1; \
-	python3 doc/plots/datasheet.py || status=1; \
-	python3 doc/characteristics.py || status=1; \
-	exit $$status
+	signoff sim $(CONFIG) ac noise hd3 supply stability function startup recovery cm_step --corner $(CORNERS) -j $(JOBS) --out build/datasheet
+	signoff sim $(CONFIG) ac noise hd3 supply stability --schematic --corner $(CORNERS) -j $(JOBS) --out build/datasheet_schematic
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(JOBS) --out build/datasheet_model
+	signoff sim $(CONFIG) powerdown -j $(JOBS) --out build/datasheet_powerdown
+	python3 doc/plots/datasheet.py
+	python3 doc/characteristics.py
 
 # offset and settle over their fixed-seed mismatch samples at the four corners, extracted
 mismatch: rtl extracted

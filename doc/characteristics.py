@@ -16,6 +16,7 @@ RUNS = {
     "schematic": "build/datasheet_schematic",
     "model": "build/datasheet_model",
     "mismatch": "build/datasheet_mismatch",
+    "powerdown": "build/datasheet_powerdown",
 }
 
 # model figures that the model bench may print besides model_error_db, with their rows
@@ -110,10 +111,11 @@ def table_rows(model_extras):
             "code 3, 1 MHz, 10 us after a step of +0.15 and -0.15 V", "within 0.5", 3,
             extracted("cm_step", "gain_change_db", 2)),
         Row("Supply current in power-down (uA)", "vdd and vcm source together, 10 us after pd rises",
-            "at most 1 at tt, 10 at every corner", 4, extracted("powerdown", "pd_current_ua", 1)),
-        Row("Wake-up time (us)", "code 3, from enable rising", "at most 8", 2, extracted("powerdown", "wakeup_us", 1)),
+            "at most 1 at tt, 10 at every corner", 4, [("extracted", Figure("powerdown", "powerdown", "pd_current_ua", 1))]),
+        Row("Wake-up time (us)", "code 3, from enable rising", "at most 8", 2,
+            [("extracted", Figure("powerdown", "powerdown", "wakeup_us", 1))]),
         Row("Gain after wake-up (dB)", "code 3, 1 MHz, 2 us after the hold, against the steady gain", "within 0.5", 4,
-            extracted("powerdown", "wakeup_gain_db", 1)),
+            [("extracted", Figure("powerdown", "powerdown", "wakeup_gain_db", 1))]),
     ]
     return rows
 

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "characteristics"
-RUNS = ["extracted", "schematic", "model", "mismatch"]
+RUNS = ["extracted", "schematic", "model", "mismatch", "powerdown"]
 
 
 def generate(runs, output):
@@ -140,7 +140,7 @@ def test_missing_run_folder_fails(runs, tmp_path):
 
 
 def test_missing_log_fails(runs, tmp_path):
-    log(runs, "extracted", "powerdown", "fast_hot").unlink()
+    log(runs, "powerdown", "powerdown", "fast_hot").unlink()
     fails(runs, tmp_path, "missing")
 
 
@@ -156,7 +156,7 @@ def test_unequal_sample_counts_fail(runs, tmp_path):
 
 
 def test_missing_figure_fails(runs, tmp_path):
-    edit(log(runs, "extracted", "powerdown", "slow_cold", "post.log"), "wakeup_us = 7.4\n", "")
+    edit(log(runs, "powerdown", "powerdown", "slow_cold", "post.log"), "wakeup_us = 7.4\n", "")
     fails(runs, tmp_path, "wakeup_us was not printed")
 
 
