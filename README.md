@@ -2,10 +2,13 @@
 
 Ladrix is one channel of a baseband variable-gain amplifier for a direct-conversion IEEE 802.11a receiver, built on the sg13_lv devices of IHP SG13G2. One channel follows each quadrature mixer. It gives 0, 6, 12 or 18 dB from a two-bit code, removes the mixer's DC offset, and drives a 1 pF ADC sampling capacitor on each output, from 1.08 to 1.32 V over -40 to 125 C.
 
-The channel is a capacitive-feedback amplifier around a fully differential two-stage Miller OTA with a PMOS input pair. On each side a cap_cmim array of 1, 1, 2 and 4 units couples the input to the summing node, and one unit closes the loop, so the gain is a capacitor ratio and the same array blocks the mixer's DC. An rhigh resistor of 22 Mohm across each feedback capacitor sets the high-pass corner (12 kHz at tt in the results below) and holds the OTA at unity gain at DC, so the OTA's offset leaves the chip unamplified. An rppd branch of 200 kohm can be switched across the feedback to raise the corner about 100 times while the channel settles. A small controller decodes the code into segment enables and holds the fast-settle branch for a programmed number of 40 MHz cycles after every code change, and for 255 cycles after reset.
+The channel is a capacitive-feedback amplifier around a fully differential two-stage Miller OTA with a PMOS input pair. On each side a cap_cmim array of 1, 1, 2 and 4 units couples the input to the summing node, and one unit closes the loop, so the gain is a capacitor ratio and the same array blocks the mixer's DC. An rhigh resistor of 22 Mohm across each feedback capacitor sets the high-pass corner (13.5 kHz at tt in the results below) and holds the OTA at unity gain at DC, so the OTA's offset leaves the chip unamplified. A 0.14 pF capacitor from a quarter of the way along each Rf to the output cancels the lag of Rf's body capacitance, which would otherwise make the response peak about 1.4 dB above the in-band gain just above the corner. An rppd branch of 200 kohm can be switched across the feedback to raise the corner about 100 times while the channel settles. A small controller decodes the code into segment enables and holds the fast-settle branch for a programmed number of 40 MHz cycles after every code change, and for 255 cycles after reset.
+
+The channel can be powered down between packets. While the controller's enable input is low, its pd output turns off every current in the channel, holds both outputs on vcm and opens the ibias path, so a chip reference that stays on is not sunk. On the first clock edge with enable high, pd falls and the fast-settle branch is held for the same 255 cycles (6.4 us) as after reset, so wake-up, start-up and recovery are one sequence. The clock must run for the hold to end.
 
 ```
-                 +------------- Rf (rhigh) --------------+
+                 +-- Rf/4 --+------ 3 Rf/4 (rhigh) ------+
+                 |          +-- Ctap (0.14 pF) ----------+
                  +-- sw -- Rfast (rppd) -----------------+
                  +------------- Cf (1 unit) -------------+
                  |                                       |
@@ -74,9 +77,9 @@ The drawn blocks are shown in doc/plots/ (vga_ota.png, vga_cmfb.png, vga_array.p
 | tb/ | the controller's own testbench, the testbench of the controller around the model, the reset test, and the model's 1 MHz testbench |
 | benches/ | one ngspice deck a bench, the command benches (model.py, logic.sh, flow.sh), the controller's co-simulation harness, the measurement scripts, merge_fingers.py for the extracted netlists, and the configurations of the crossed corners and the long records |
 | flow/ | the controller's OpenROAD configuration, constraints and track set-up |
-| signoff/ | the channel's configuration, one configuration a drawn block, the copies of the specification's limits, and the pending list |
+| signoff/ | the channel's configuration, one configuration a drawn block, the copies of the locked limits files (those of vga_switch, vga_feedback, vga_bias and the whole-channel macro too, whose blocks are not drawn yet), and the pending list |
 | tests/ | tests of the project's own measurement code, netlists and built layouts; tests/faults/ holds the planted faults |
-| doc/ | datasheet, design review, design notes, and plots/ with the datasheet's curves, the pictures of the drawn blocks and their generators |
+| doc/ | datasheet, design review, design notes, characteristics.py with the two tables that it generates for the datasheet (characteristics.rst, model_parameters.rst), and plots/ with the datasheet's curves, the pictures of the drawn blocks and their generators |
 
 ## Commands
 
@@ -88,7 +91,8 @@ The drawn blocks are shown in doc/plots/ (vga_ota.png, vga_cmfb.png, vga_array.p
 | `make extracted` | extracts each drawn block with `signoff extract` and merges its parallel fingers into build/merged/, the netlists that the channel simulates |
 | `make plots` | renders doc/plots/vga_ota.png, vga_cmfb.png and vga_array.png from the built GDS with doc/plots/layouts.py |
 | `make crossed` | runs the shorter benches outside CI at six crossings of process, supply, temperature and passives (benches/crossed.toml) |
-| `make datasheet` | runs the datasheet's benches at the four corners on the extracted channel, the schematic and the model, and draws doc/plots/gain.png, noise.png, code_change.png and overload.png with doc/plots/datasheet.py |
+| `make datasheet` | runs the datasheet's benches at the four corners on the extracted channel, the schematic and the model, the power-down bench, `make mismatch` and `make overload`, draws doc/plots/gain.png, noise.png, code_change.png and overload.png with doc/plots/datasheet.py, and writes the datasheet's tables with doc/characteristics.py |
+| `make mismatch` | the offset and settle benches over their fixed-seed mismatch samples at the four corners, extracted |
 | `make overload` | the recovery after a 4x overload at code 3, fast_hot, schematic (benches/records.toml) |
 | `make offset300` | the offset bench over 300 mismatch samples at tt and fast_hot |
 
