@@ -251,7 +251,7 @@ Code changes with the controller in the loop (function bench at tt, extracted): 
 
 .. image:: plots/code_change.png
 
-These three curves are drawn by doc/plots/datasheet.py from the extracted run of ``make datasheet`` on the current design. The overload curve in the application notes is the one that the same script drew from the ``make overload`` record at commit f9c8e85, kept with that record.
+These three curves are drawn by doc/plots/datasheet.py from the extracted run of ``make datasheet`` on the current design. The overload curve in the application notes is drawn by the same script from the ``make overload`` run on the current design.
 
 Real-number model
 -----------------
@@ -326,7 +326,7 @@ The 40 MHz clock must run from the edge on which enable rises until the 255-cycl
 Recovery from overload
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At code 3 an input tone of four times full scale (0.4 Vpp differential at 1 MHz, for ten cycles) drives both outputs into clipping. When the overload ends, the differential output is left with an error that peaks about 3 us later and decays with Rf times Cf:
+At code 3 an input tone of four times full scale (0.4 Vpp differential at 1 MHz, for ten cycles) drives both outputs into clipping. When the overload ends, the differential output is left with an error that peaks about 2 to 3 us later and decays with Rf times Cf:
 
 .. list-table::
    :header-rows: 1
@@ -337,11 +337,11 @@ At code 3 an input tone of four times full scale (0.4 Vpp differential at 1 MHz,
      - 5 us
      - 10 us
    * - Output error (mV)
-     - 22.7
-     - 19.6
-     - 6.6
+     - 18.4
+     - 14.7
+     - 6.1
 
-From ``make overload`` (``signoff sim benches/records.toml overload --corner fast_hot --schematic``), schematic, fast_hot, as recorded at commit f9c8e85. The design has changed since by the Rf tap capacitor and the power-down devices. A code change or a reset after an overload closes the fast-settle branch, whose time constant with Cf is about 0.1 us (RFAST times CF in the model's parameters), in place of the 6 us of Rf times Cf at fast_hot. This was not simulated.
+From ``make overload`` (``signoff sim benches/records.toml overload --corner fast_hot --schematic``), schematic, fast_hot, on the current design with the Rf tap capacitor and the power-down devices. At commit f9c8e85, before both, the same run gave 22.7, 19.6 and 6.6 mV. A code change or a reset after an overload closes the fast-settle branch, whose time constant with Cf is about 0.1 us (RFAST times CF in the model's parameters), in place of the 6 us of Rf times Cf at fast_hot. This was not simulated.
 
 .. image:: plots/overload.png
 
@@ -364,5 +364,5 @@ These runs are too long for CI and are make targets. Their results are recorded 
      - six crossings of process, supply, temperature and passives on the extracted blocks, without mismatch (benches/crossed.toml), at commit dabeb5b
      - every row run was met. Worst bandwidth 18.2 MHz, noise 33.8 uVrms, common-mode phase margin 59.4 deg, HD3 -71.8 dBc. Offset, settle and function were not run there. The results are in the design notes.
    * - ``make overload``
-     - ``signoff sim benches/records.toml overload --corner fast_hot --schematic``, at commit f9c8e85
-     - 22.7 mV 2 us and 19.6 mV 5 us after a 4x overload at code 3 (see above). No limit applies.
+     - ``signoff sim benches/records.toml overload --corner fast_hot --schematic``, on the current design
+     - 18.4 mV 2 us and 14.7 mV 5 us after a 4x overload at code 3 (see above). No limit applies.
