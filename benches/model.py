@@ -34,10 +34,18 @@ ICARUS_MINUTES = 5
 # The model runs at its own step, and the normal-mode corner, whose runs last
 # hundreds of microseconds, at a coarse one that the bench checks at 1 MHz.
 STEP_NS = 0.05
-COARSE_STEP_NS = 4.0
+COARSE_STEP_NS = 2.0
 COARSE_AGREEMENT_DB = 0.01
 CROSSING_TOLERANCE_DB = 0.005
 CROSSING_RUNS = 8
+
+# rf's fit: the most pieces tried, the smallest tap that counts as one (against
+# the body capacitance), and the largest misfit against the block's admittances
+MAX_PIECES = 24
+TAP_LEAST = 1e-3
+LADDER_TOLERANCE = 0.01
+FIT_STEPS = 3
+REFINED = 6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
@@ -350,23 +358,155 @@ def ota_figures(folder):
 
 # feedback
 
-def rf_body(self_low, transfer_low, self_high):
-    """Body capacitance and piece count of rf from its admittances.
+def ladder_two_port(resistance, body, pieces, tap_capacitance, tap, frequency, sum_capacitance=0.0,
+                    out_capacitance=0.0, fast_resistance=None, fast_capacitance=0.0):
+    """Admittances of rf as a ladder, with a tap capacitor from one of its nodes to the output.
 
-    Far below the pieces' corner, a ladder of n pieces driven at one end and
-    held at the other takes body (1/3 + 1/(6 n^2)) plus what else is on the
-    driven end, and passes body (1 - 1/n^2) / 6 to the held end. Far above it,
-    the driven end keeps body / (2 n) and the rest. The ratio of the first
-    difference to the transfer is (2n - 1) / (n + 1).
+    The ladder has pieces pieces of resistance / pieces, with half of each
+    piece's share of body at either end of it, and its nodes are numbered from
+    the summing-node end (0) to the output end (pieces). The open fast branch,
+    where there is one, leaves fast_capacitance behind fast_resistance on the
+    output end. Returns an array of 2 x 2 matrices, one a frequency: the
+    currents into the summing-node end and the output end for 1 V at either end
+    with the other held.
     """
-    if not transfer_low > 0 or not self_low > self_high > 0:
-        raise BenchError(f"rf's admittances fit no ladder: {self_low:g}, {transfer_low:g}, {self_high:g} F")
-    ratio = (self_low - self_high) / transfer_low
-    if not 0.5 <= ratio < 2:
-        raise BenchError(f"rf's admittances fit no ladder: ratio {ratio:g}")
-    pieces = (1 + ratio) / (2 - ratio)
-    body = 6 * transfer_low / (1 - 1 / pieces ** 2) if pieces > 1 else 6 * transfer_low
-    return body, pieces
+    frequency = np.atleast_1d(np.asarray(frequency, float))
+    s = 2j * math.pi * frequency[:, None, None]
+    nodes = pieces + (2 if fast_resistance else 1)
+    conductance = np.zeros((nodes, nodes))
+    capacitance = np.zeros((nodes, nodes))
+
+    def branch(matrix, a, b, value):
+        matrix[a, a] += value
+        matrix[b, b] += value
+        matrix[a, b] -= value
+        matrix[b, a] -= value
+
+    for k in range(pieces):
+        branch(conductance, k, k + 1, pieces / resistance)
+        capacitance[k, k] += body / (2 * pieces)
+        capacitance[k + 1, k + 1] += body / (2 * pieces)
+    capacitance[0, 0] += sum_capacitance
+    capacitance[pieces, pieces] += out_capacitance
+    if tap_capacitance:
+        branch(capacitance, tap, pieces, tap_capacitance)
+    if fast_resistance:
+        branch(conductance, pieces, pieces + 1, 1 / fast_resistance)
+        capacitance[pieces + 1, pieces + 1] += fast_capacitance
+
+    matrix = conductance + s * capacitance
+    ends = [0, pieces]
+    inner = [k for k in range(1, nodes) if k != pieces]
+    held = np.linalg.solve(matrix[:, inner][:, :, inner], matrix[:, inner][:, :, ends])
+    return matrix[:, ends][:, :, ends] - matrix[:, ends][:, :, inner] @ held
+
+
+def feedback_admittances(path):
+    """Frequency and the block's 2 x 2 admittance matrices from the feedback run's table."""
+    if not path.is_file():
+        raise BenchError(f"no {path.name}")
+    data = read_columns(path, 9)
+    frequency = data[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BenchError(f"{path.name}: frequency does not rise from above zero")
+    admittance = np.empty((len(frequency), 2, 2), complex)
+    admittance[:, 0, 0] = data[:, 1] + 1j * data[:, 2]
+    admittance[:, 1, 0] = data[:, 3] + 1j * data[:, 4]
+    admittance[:, 0, 1] = data[:, 5] + 1j * data[:, 6]
+    admittance[:, 1, 1] = data[:, 7] + 1j * data[:, 8]
+    return frequency, admittance
+
+
+def fit_ladder(frequency, admittance, fast_resistance):
+    """Rf's ladder and tap from the block's admittances, driven from either end.
+
+    Far below the whole line's corner a ladder of n pieces driven at one end and
+    held at the other takes body (1/3 + 1/(6 n^2)) on the driven end and passes
+    body (1 - 1/n^2) / 6 to the held end, and a tap capacitor Ct at a fraction
+    x of the way from the summing node adds Ct (1 - x)^2 to both ends' own and
+    takes as much from the transfer. Far above a piece's corner the summing-node
+    end keeps body / (2 n). Each count of pieces and place of the tap then gives
+    a first guess of every value, which Gauss-Newton steps bring onto the whole
+    sweep, and the one that lies nearest the block is kept. The open fast
+    branch's far end, behind Rfast, is fitted with them because it turns the
+    output end's own admittance lossy in the top decade.
+    """
+    if len(frequency) < 20 or frequency[-1] < 1e4 * frequency[0]:
+        raise BenchError("rf's admittances need a sweep of at least four decades")
+    if not np.all(np.isfinite(admittance)):
+        raise BenchError("rf's admittances are not finite")
+    low, high = admittance[0], admittance[-1]
+    conductance = -low[1, 0].real
+    if not conductance > 0 or not abs(low[0, 1].real / low[1, 0].real - 1) < 1e-3:
+        raise BenchError(f"rf's admittances fit no ladder: transfer conductances {low[1, 0].real:g} "
+                         f"and {low[0, 1].real:g} S")
+    driven_low = low[0, 0].imag / (2 * math.pi * frequency[0])
+    out_low = low[1, 1].imag / (2 * math.pi * frequency[0])
+    transfer_low = low[1, 0].imag / (2 * math.pi * frequency[0])
+    sum_high = high[0, 0].imag / (2 * math.pi * frequency[-1])
+    scale = np.sqrt(np.abs(admittance[:, 0, 0]) * np.abs(admittance[:, 1, 1]))[:, None, None]
+
+    def misfit(values, pieces, tap):
+        fitted = ladder_two_port(1 / conductance, values[0], pieces, values[1], tap, frequency, values[2], values[3],
+                                 fast_resistance, values[4])
+        error = (fitted - admittance) / scale
+        return np.concatenate([error.real.ravel(), error.imag.ravel()])
+
+    guesses = []
+    for pieces in range(2, MAX_PIECES + 1):
+        body = 2 * pieces / (pieces - 1) * (driven_low - sum_high + transfer_low)
+        if not body > 0:
+            continue
+        lag = body * (1 - 1 / pieces ** 2) / 6 - transfer_low
+        for tap in range(pieces):
+            # tap 0 stands for no tap at all
+            tap_capacitance = lag / (1 - tap / pieces) ** 2 if tap else 0.0
+            if tap and tap_capacitance < TAP_LEAST * body:
+                continue
+            end = body * (1 / 3 + 1 / (6 * pieces ** 2)) + tap_capacitance * (1 - tap / pieces) ** 2
+            values = np.array([body, tap_capacitance, driven_low - end, out_low - end, 0.0])
+
+            # the fast branch's far end from the output end's loss at the top,
+            # since a guess of zero leaves it no slope to start from
+            top = ladder_two_port(1 / conductance, body, pieces, tap_capacitance, tap, frequency[-1:],
+                                  values[2], values[3], fast_resistance)
+            loss = (admittance[-1, 1, 1] - top[0, 1, 1]).real
+            values[4] = max(math.sqrt(max(loss, 0.0) / fast_resistance) / (2 * math.pi * frequency[-1]),
+                            TAP_LEAST * body)
+            values[3] -= values[4]
+            guesses.append((float(np.max(np.abs(misfit(values, pieces, tap)))), pieces, tap, values))
+    if not guesses:
+        raise BenchError(f"rf's admittances fit no ladder: body from the two ends "
+                         f"{driven_low - sum_high + transfer_low:g} F, transfer {transfer_low:g} F")
+
+    # only the nearest guesses are worth the steps
+    best = None
+    for _, pieces, tap, values in sorted(guesses, key=lambda guess: guess[0])[:REFINED]:
+        body = values[0]
+        free = [0, 2, 3, 4] + ([1] if tap else [])
+        for _ in range(FIT_STEPS):
+            residual = misfit(values, pieces, tap)
+            jacobian = np.empty((len(residual), len(free)))
+            for column, index in enumerate(free):
+                moved = values.copy()
+                moved[index] += 1e-6 * body
+                jacobian[:, column] = (misfit(moved, pieces, tap) - residual) / (1e-6 * body)
+            values[free] -= np.linalg.lstsq(jacobian, residual, rcond=None)[0]
+        error = float(np.max(np.abs(misfit(values, pieces, tap))))
+        if not math.isfinite(error) or values[0] <= 0 or min(values[2:]) < -TAP_LEAST * values[0]:
+            continue
+        if tap and values[1] < TAP_LEAST * values[0]:
+            continue
+        if best is None or error < best["misfit"]:
+            best = {"resistance": 1 / conductance, "body": values[0], "pieces": pieces,
+                    "tap_capacitance": values[1], "tap": tap, "sum_capacitance": values[2],
+                    "out_capacitance": values[3], "fast_capacitance": values[4], "misfit": error}
+    if best is None:
+        raise BenchError("rf's admittances fit no ladder with a tap: every guess ends with a negative part")
+    if best["misfit"] > LADDER_TOLERANCE:
+        raise BenchError(f"rf's admittances fit no ladder with a tap: {100 * best['misfit']:.3g} % off at best, "
+                         f"{best['pieces']} pieces with {best['tap_capacitance']:g} F at node {best['tap']}")
+    return best
 
 
 # response reading
@@ -433,7 +573,7 @@ def channel_figures(folder):
 def write_parameters(folder, parameters):
     lines = []
     for name, value in parameters.items():
-        if name == "RF_PIECES":
+        if name in ("RF_PIECES", "RF_TAP"):
             lines.append(f"localparam int {name} = {int(value)};")
         else:
             lines.append(f"localparam real {name} = {value:.9e};")
@@ -598,19 +738,31 @@ def main():
     array = ngspice(folder, "array", [f"{run}_c" for run in SEGMENTS + ("direct",)])
     summing = ngspice(folder, "summing", [f"{kind}{code}_c" for kind in ("other", "feedback") for code in CODES]
                       + ["input0_c", "input3_c"])
-    feedback = ngspice(folder, "feedback", ["normal_r", "fast_r", "self_low_c", "transfer_low_c", "self_high_c"])
+    feedback = ngspice(folder, "feedback", ["normal_r", "fast_r", "points"])
     switch = ngspice(folder, "switch", ["connect_r", "park_r"])
     ngspice(folder, "channel", ["points"])
     channel = channel_figures(folder)
 
-    # parameters
-    cp_codes = [summing[f"other{code}_c"] + ota["input_capacitance"] for code in CODES]
-    cf_codes = [summing[f"feedback{code}_c"] for code in CODES]
+    # rf's ladder and tap
     rf = feedback["normal_r"]
     fast = feedback["fast_r"]
     if not 0 < fast < rf:
         raise BenchError(f"the fast branch does not lower the feedback resistance: {fast:g} against {rf:g}")
-    body, pieces = rf_body(feedback["self_low_c"], feedback["transfer_low_c"], feedback["self_high_c"])
+    rfast = rf * fast / (rf - fast)
+    ladder = fit_ladder(*feedback_admittances(folder / "feedback.txt"), rfast)
+    body, pieces = ladder["body"], ladder["pieces"]
+
+    # The summing run's couplings at 1 MHz hold what the ladder takes there,
+    # which the model's ladder carries itself, so it is taken out: its transfer
+    # from Cf, and all it holds beyond its end share at the summing node from Cp.
+    carried = ladder_two_port(ladder["resistance"], body, pieces, ladder["tap_capacitance"], ladder["tap"],
+                              FREQUENCY)[0] / (2j * math.pi * FREQUENCY)
+    ladder_transfer = -carried[1, 0].real
+    ladder_own = (carried[0, 0] + carried[1, 0]).real - body / (2 * pieces)
+
+    # parameters
+    cp_codes = [summing[f"other{code}_c"] + ota["input_capacitance"] - ladder_own for code in CODES]
+    cf_codes = [summing[f"feedback{code}_c"] - ladder_transfer for code in CODES]
     parameters = {
         # the direct coupling from in to sum is always connected, so it goes with the first unit
         "C1A": array["x1a_c"] + array["direct_c"],
@@ -628,8 +780,10 @@ def main():
         "F_P2": ota["pole2"],
         "RF": rf,
         "RF_BODY": body,
-        "RF_PIECES": round(pieces),
-        "RFAST": rf * fast / (rf - fast),
+        "RF_PIECES": pieces,
+        "C_TAP": ladder["tap_capacitance"],
+        "RF_TAP": ladder["tap"],
+        "RFAST": rfast,
         "OFFSET": operating["outp_v"] - operating["outn_v"],
         "CM_ERROR": out_voltage - VCM,
     }
@@ -668,6 +822,14 @@ def main():
         ("rf_body_ff", body * 1e15),
         ("rf_end_ff", body / (2 * pieces) * 1e15),
         ("rf_pieces", pieces),
+        ("rf_tap_ff", ladder["tap_capacitance"] * 1e15),
+        ("rf_tap_node", ladder["tap"]),
+        ("rf_sum_end_ff", ladder["sum_capacitance"] * 1e15),
+        ("rf_out_end_ff", ladder["out_capacitance"] * 1e15),
+        ("rf_fast_end_ff", ladder["fast_capacitance"] * 1e15),
+        ("rf_misfit_pct", ladder["misfit"] * 100),
+        ("rf_transfer_1mhz_ff", ladder_transfer * 1e15),
+        ("rf_own_1mhz_ff", ladder_own * 1e15),
         ("rfast_kohm", parameters["RFAST"] / 1e3),
         ("connect_kohm", parameters["R_CONNECT"] / 1e3),
         ("park_kohm", parameters["R_PARK"] / 1e3),

@@ -1,4 +1,4 @@
-Ladrix model: feedback block, resistances and body capacitance
+Ladrix model: feedback block, resistances, body capacitance and tap
 .include corner.spice
 .include operating.spice
 
@@ -19,25 +19,32 @@ vfast_down_sum fast_down_sum 0 {vsum}
 vfast_down_out fast_down_out 0 {vout - 0.01}
 xfast_down 0 fast_down_sum fast_down_out vdd vga_feedback
 
-* the summing-node end driven in normal mode, the output end held
-vbody_sum body_sum 0 dc {vsum} ac 1
-vbody_out body_out 0 dc {vout}
-xbody 0 body_sum body_out 0 vga_feedback
+* normal mode, each end driven in turn with the other held
+vfrom_sum_sum from_sum_sum 0 dc {vsum} ac 1
+vfrom_sum_out from_sum_out 0 dc {vout}
+xfrom_sum 0 from_sum_sum from_sum_out 0 vga_feedback
+vfrom_out_sum from_out_sum 0 dc {vsum}
+vfrom_out_out from_out_out 0 dc {vout} ac 1
+xfrom_out 0 from_out_sum from_out_out 0 vga_feedback
 
 .control
+save vnormal_up_out#branch vnormal_down_out#branch vfast_up_out#branch vfast_down_out#branch vfrom_sum_sum#branch vfrom_sum_out#branch vfrom_out_sum#branch vfrom_out_out#branch
 op
 let normal_r = 0.02 / (i(vnormal_down_out) - i(vnormal_up_out))
 let fast_r = 0.02 / (i(vfast_down_out) - i(vfast_up_out))
 print normal_r fast_r
 
-* Far below the pieces' own corner every node of rf follows its place along
-* it. Far above, the first piece isolates the rest and the end is left alone.
-ac lin 1 100 100
-let self_low_c = imag(-i(vbody_sum)) / (2 * pi * 100)
-let transfer_low_c = imag(-i(vbody_out)) / (2 * pi * 100)
-print self_low_c transfer_low_c
-ac lin 1 100meg 100meg
-let self_high_c = imag(-i(vbody_sum)) / (2 * pi * 1e8)
-print self_high_c
+* From far below the whole line's corner to far above a piece's own, so that
+* both ends of the fit are asymptotes: the currents into the block's two ends.
+ac dec 10 100 10meg
+let sum_sum = -i(vfrom_sum_sum)
+let out_sum = -i(vfrom_sum_out)
+let sum_out = -i(vfrom_out_sum)
+let out_out = -i(vfrom_out_out)
+set wr_singlescale
+set wr_vecnames
+wrdata feedback.txt real(sum_sum) imag(sum_sum) real(out_sum) imag(out_sum) real(sum_out) imag(sum_out) real(out_out) imag(out_out)
+let points = length(frequency)
+print points
 .endc
 .end

@@ -5,12 +5,13 @@ module vga_channel_model #(
     // and an input driven from no resistance, which the model bench sets too.
 
     // array, one side; CF is all that couples the summing node to the output
+    // besides Rf
     parameter real C1A = 0.502e-12,
     parameter real C1B = 0.502e-12,
     parameter real C2 = 1.003e-12,
     parameter real C4 = 2.007e-12,
     parameter real CF = 0.502e-12,
-    parameter real CP = 1.93e-12,
+    parameter real CP = 1.909e-12,
 
     // input node, every unit and its wiring, behind the source's resistance
     parameter real C_INPUT = 4.087e-12,
@@ -21,15 +22,18 @@ module vga_channel_model #(
     parameter real R_PARK = 0.0,
 
     // ota with its channel load, F_UNITY as A0 times the first pole
-    parameter real A0 = 1070.0,
+    parameter real A0 = 1071.0,
     parameter real F_UNITY = 339e6,
-    parameter real F_P2 = 161e6,
+    parameter real F_P2 = 157e6,
 
     // feedback, one side: Rf in RF_PIECES pieces, with half of each piece's
-    // share of RF_BODY at either end of it
+    // share of RF_BODY at either end of it, and C_TAP from its node RF_TAP,
+    // counted from the summing-node end, to the output
     parameter real RF = 22e6,
     parameter real RF_BODY = 0.0,
     parameter int  RF_PIECES = 8,
+    parameter real C_TAP = 0.0,
+    parameter int  RF_TAP = 2,
     parameter real RFAST = 200e3,
 
     // output offset and common-mode error at dc
@@ -67,9 +71,13 @@ module vga_channel_model #(
     real ideal;
     real vout;
 
-    // rf's inner nodes, numbered from the summing-node end
+    // rf's nodes, numbered from the summing-node end, and its two ends when the
+    // inner ones last moved
     real rf_node [0:RF_PIECES];
+    real rf_sum;
+    real rf_out;
 
+    real rf_charge;
     int rf_steps;
     int rf_count;
 
@@ -201,29 +209,54 @@ module vga_channel_model #(
         return denominator / numerator;
     endfunction
 
-    // current that Rf and, while fast is high, Rfast bring to the summing node
+    // current that Rfast, while fast is high, and an Rf without body bring to
+    // the summing node; an Rf with body brings its charge as its nodes move
     function automatic real feedback_current(input real sum_voltage, input real out_voltage);
         real current;
         current = (fast === 1'b1) ? (out_voltage - sum_voltage) / RFAST : 0.0;
         if (NODES == 0) return current + (out_voltage - sum_voltage) / RF;
         rf_node[0] = sum_voltage;
         rf_node[RF_PIECES] = out_voltage;
-        return current + (rf_node[1] - rf_node[0]) * RF_PIECES / RF;
+        return current;
     endfunction
 
-    // Each inner node carries its share RF_BODY / RF_PIECES and moves by the
-    // currents of the two pieces beside it. The nodes move once every rf_steps
-    // steps, a hundredth of a piece's own time constant, because they cost
-    // most of the model's time when they move at every step.
-    task automatic move_rf_nodes(input real interval);
-        real previous, present;
-        previous = rf_node[0];
+    // Each inner node carries its share RF_BODY / RF_PIECES, and the tap node
+    // C_TAP to the output as well, and moves by the currents of the two pieces
+    // beside it. Over an interval h, with G the conductance of a piece and
+    // primes for the values at its end, the trapezoidal rule gives
+    //   c_i (v_i' - v_i) = h G / 2 (v_i-1' - 2 v_i' + v_i+1' + v_i-1 - 2 v_i + v_i+1)
+    //                      + C_TAP (vout' - vout) at the tap,
+    // which is solved down the ladder and back. The first piece brings the
+    // summing node h G / 2 (v_1' - v_0' + v_1 - v_0) by the same rule. The nodes
+    // move once every rf_steps steps, a hundredth of a piece's own time
+    // constant, because they cost most of the model's time when they move at
+    // every step.
+    task automatic move_rf_nodes(input real interval, output real sum_charge);
+        real half, capacitance, sum_step;
+        real diagonal [0:RF_PIECES];
+        real right [0:RF_PIECES];
+        sum_charge = 0.0;
+        if (NODES == 0) return;
+        sum_step = rf_node[1] - rf_sum;
+        half = 0.5 * interval * RF_PIECES / RF;
         for (int i = 1; i <= NODES; i++) begin
-            present = rf_node[i];
-            rf_node[i] += interval * (RF_PIECES / RF) * (previous - 2.0 * present + rf_node[i + 1])
-                        / (RF_BODY / RF_PIECES);
-            previous = present;
+            capacitance = RF_BODY / RF_PIECES + ((i == RF_TAP) ? C_TAP : 0.0);
+            diagonal[i] = capacitance + 2.0 * half;
+            right[i] = capacitance * rf_node[i] + half * (((i == 1) ? rf_sum : rf_node[i - 1]) - 2.0 * rf_node[i]
+                     + ((i == NODES) ? rf_out : rf_node[i + 1]));
+            if (i == RF_TAP) right[i] += C_TAP * (rf_node[RF_PIECES] - rf_out);
         end
+        right[1] += half * rf_node[0];
+        right[NODES] += half * rf_node[RF_PIECES];
+        for (int i = 2; i <= NODES; i++) begin
+            diagonal[i] -= half * half / diagonal[i - 1];
+            right[i] += half * right[i - 1] / diagonal[i - 1];
+        end
+        rf_node[NODES] = right[NODES] / diagonal[NODES];
+        for (int i = NODES - 1; i >= 1; i--) rf_node[i] = (right[i] + half * rf_node[i + 1]) / diagonal[i];
+        sum_charge = half * (sum_step + rf_node[1] - rf_node[0]);
+        rf_sum = rf_node[0];
+        rf_out = rf_node[RF_PIECES];
     endtask
 
     assign enabled = {en4 === 1'b1, en2 === 1'b1, en1 === 1'b1};
@@ -231,11 +264,13 @@ module vga_channel_model #(
     initial begin
         if (RF_PIECES < 1)
             $fatal(1, "vga_channel_model: rf needs at least one piece");
+        if (C_TAP < 0.0 || (C_TAP > 0.0 && (NODES == 0 || RF_TAP < 1 || RF_TAP >= RF_PIECES)))
+            $fatal(1, "vga_channel_model: the tap capacitor needs an inner node of rf with body capacitance");
         rf_steps = 1;
         if (NODES > 0) begin
             rf_steps = $rtoi(0.01 * (RF / RF_PIECES) * (RF_BODY / RF_PIECES) / STEP);
             if (rf_steps < 1) rf_steps = 1;
-            // explicit steps on rf's nodes need a step well inside a piece's own time constant
+            // the trapezoidal rule rings on rf's nodes at steps near a piece's own time constant
             if (STEP > 0.1 * (RF / RF_PIECES) * (RF_BODY / RF_PIECES))
                 $fatal(1, "vga_channel_model: a step of %g ns is too long for rf's pieces", STEP_NS);
         end
@@ -254,6 +289,8 @@ module vga_channel_model #(
         charge = rest_charge(connected, vin) - CF * (ideal - VSUM);
         rest_lowpass(ideal, vout);
         for (int i = 0; i <= RF_PIECES; i++) rf_node[i] = VSUM;
+        rf_sum = VSUM;
+        rf_out = VSUM;
         voutp = 0.0;
         voutn = 0.0;
 
@@ -291,7 +328,8 @@ module vga_channel_model #(
             charge += STEP * feedback_current(vsum, vout);
             rf_count++;
             if (rf_count == rf_steps) begin
-                move_rf_nodes(rf_steps * STEP);
+                move_rf_nodes(rf_steps * STEP, rf_charge);
+                charge += rf_charge;
                 rf_count = 0;
             end
 

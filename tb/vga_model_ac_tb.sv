@@ -28,7 +28,7 @@ module vga_model_ac_tb;
             .C1A(C1A), .C1B(C1B), .C2(C2), .C4(C4), .CF(CF), .CP(CP),
             .C_INPUT(C_INPUT), .R_SOURCE(R_SOURCE), .R_CONNECT(R_CONNECT), .R_PARK(R_PARK),
             .A0(A0), .F_UNITY(F_UNITY), .F_P2(F_P2),
-            .RF(RF), .RF_BODY(RF_BODY), .RF_PIECES(RF_PIECES), .RFAST(RFAST),
+            .RF(RF), .RF_BODY(RF_BODY), .RF_PIECES(RF_PIECES), .C_TAP(C_TAP), .RF_TAP(RF_TAP), .RFAST(RFAST),
             .OFFSET(OFFSET), .CM_ERROR(CM_ERROR), .STEP_NS(STEP_NS)
         ) model (
             .en1(CODE >= 1), .en2(CODE >= 2), .en4(CODE >= 3), .fast(fast), .pd(1'b0),

@@ -22,7 +22,8 @@ PARAMETERS = {
     "C1A": 0.5e-12, "C1B": 0.5e-12, "C2": 1e-12, "C4": 2e-12, "CF": 0.5e-12, "CP": 0.0,
     "C_INPUT": 4e-12, "R_SOURCE": 0.0, "R_CONNECT": 0.0, "R_PARK": 0.0,
     "A0": 1e9, "F_UNITY": 1e15, "F_P2": 1e15,
-    "RF": 1e12, "RF_BODY": 0.0, "RF_PIECES": 1, "RFAST": 200e3, "OFFSET": 0.0, "CM_ERROR": 0.0,
+    "RF": 1e12, "RF_BODY": 0.0, "RF_PIECES": 1, "C_TAP": 0.0, "RF_TAP": 0, "RFAST": 200e3, "OFFSET": 0.0,
+    "CM_ERROR": 0.0,
 }
 
 
@@ -62,7 +63,7 @@ def test_side_network_is_the_p_side_without_the_ota():
     assert "xarray_p in sum out x1a x1b x2 x4 vss vga_array" in lines
     assert "xfeedback_p vss sum out fast vga_feedback" in lines
     assert opened.splitlines()[0].split()[-4:] == ["ota_inp", "ota_inn", "sum_p", "sum_n"]
-    assert "xota vdd vss ota_inp ota_inn outp outn cmfb pbias vga_ota" in opened.splitlines()
+    assert "xota vdd vss ota_inp ota_inn outp outn cmfb pbias pd vga_ota" in opened.splitlines()
 
 
 def test_fast_lane_holds_fast_high_and_nothing_else():
@@ -100,41 +101,128 @@ def test_ota_fit_returns_two_poles(tmp_path):
     assert ota["input_capacitance"] == pytest.approx(capacitance, rel=1e-6)
 
 
-# rf's body
+# rf's ladder and tap
 
-def ladder_admittances(resistance, body, pieces, end_extra, frequency):
-    """Driven-end and held-end currents of a ladder of pieces with half of each piece's body at its ends."""
-    s = 2j * math.pi * frequency
-    nodes = pieces + 1
-    matrix = np.zeros((nodes, nodes), complex)
-    conductance = pieces / resistance
-    for k in range(pieces):
-        for a, b in ((k, k + 1), (k + 1, k)):
-            matrix[a, a] += conductance + s * body / (2 * pieces)
-            matrix[a, b] -= conductance
-    matrix[0, 0] += s * end_extra
-    # node 0 driven at 1 V, the last node held at 0
-    inner = np.linalg.solve(matrix[1:-1, 1:-1], -matrix[1:-1, 0]) if pieces > 1 else np.array([])
-    voltages = np.concatenate([[1.0], inner, [0.0]])
-    current = matrix @ voltages
-    return current[0].imag / s.imag, current[-1].imag / s.imag
+def block_admittances(frequency, resistance, body, pieces, tap_capacitance=0.0, tap=0, ground=(0.0, 0),
+                      ends=(2e-15, 30e-15), fast=(200e3, 20e-15)):
+    """Currents into the feedback block's two ends for 1 V on either end, from its nodes.
+
+    Nodes 0 to pieces run along rf from the summing node to the output, and the
+    last is the open fast branch's far end. ground puts a capacitor from one
+    node to ground, which no ladder with a tap has.
+    """
+    result = []
+    for f in frequency:
+        s = 2j * math.pi * f
+        count = pieces + 2
+        matrix = np.zeros((count, count), complex)
+
+        def connect(a, b, admittance):
+            matrix[a, a] += admittance
+            matrix[b, b] += admittance
+            matrix[a, b] -= admittance
+            matrix[b, a] -= admittance
+
+        for k in range(pieces):
+            connect(k, k + 1, pieces / resistance)
+            matrix[k, k] += s * body / (2 * pieces)
+            matrix[k + 1, k + 1] += s * body / (2 * pieces)
+        connect(tap, pieces, s * tap_capacitance)
+        matrix[ground[1], ground[1]] += s * ground[0]
+        matrix[0, 0] += s * ends[0]
+        matrix[pieces, pieces] += s * ends[1]
+        connect(pieces, pieces + 1, 1 / fast[0])
+        matrix[pieces + 1, pieces + 1] += s * fast[1]
+        inner = [k for k in range(1, count) if k != pieces]
+        two_port = np.zeros((2, 2), complex)
+        for column, driven in enumerate((0, pieces)):
+            # the driven end at 1 V, the other held at 0
+            voltages = np.zeros(count, complex)
+            voltages[driven] = 1.0
+            voltages[inner] = np.linalg.solve(matrix[np.ix_(inner, inner)], -matrix[inner, driven])
+            currents = matrix @ voltages
+            two_port[:, column] = currents[[0, pieces]]
+        result.append(two_port)
+    return np.array(result)
 
 
-@pytest.mark.parametrize("pieces", [8, 4])
-def test_rf_body_from_a_known_ladder(pieces):
-    resistance, body, extra = 22e6, 0.65e-12, 2e-15
-    self_low, transfer_low = ladder_admittances(resistance, body, pieces, extra, 0.1)
-    self_high, _ = ladder_admittances(resistance, body, pieces, extra, 1e11)
-    found, count = model_bench.rf_body(self_low, transfer_low, self_high)
-    assert found == pytest.approx(body, rel=1e-3)
-    assert count == pytest.approx(pieces, rel=1e-3)
+def write_feedback_table(path, frequency, admittance):
+    lines = [" frequency real(sum_sum) imag(sum_sum) real(out_sum) imag(out_sum) real(sum_out) imag(sum_out)"
+             " real(out_out) imag(out_out)"]
+    for f, y in zip(frequency, admittance):
+        values = [f, y[0, 0].real, y[0, 0].imag, y[1, 0].real, y[1, 0].imag, y[0, 1].real, y[0, 1].imag,
+                  y[1, 1].real, y[1, 1].imag]
+        lines.append(" ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("values", [(219e-15, 0.0, 42e-15), (40e-15, 106e-15, 42e-15), (219e-15, 106e-15, float("nan")),
-                                    (219e-15, -106e-15, 42e-15), (900e-15, 106e-15, 42e-15)])
-def test_rf_body_refuses_what_fits_no_ladder(values):
+SWEEP = 100 * 10 ** (np.arange(51) / 10)
+
+
+@pytest.mark.parametrize("pieces, tap, tap_capacitance", [(8, 2, 0.14e-12), (6, 4, 0.05e-12), (8, 0, 0.0),
+                                                          (4, 0, 0.0)])
+def test_ladder_and_tap_from_known_admittances(tmp_path, pieces, tap, tap_capacitance):
+    resistance, body = 22e6, 0.65e-12
+    admittance = block_admittances(SWEEP, resistance, body, pieces, tap_capacitance, tap)
+    write_feedback_table(tmp_path / "feedback.txt", SWEEP, admittance)
+    ladder = model_bench.fit_ladder(*model_bench.feedback_admittances(tmp_path / "feedback.txt"), 200e3)
+    assert ladder["pieces"] == pieces
+    assert ladder["tap"] == tap
+    assert ladder["body"] == pytest.approx(body, rel=1e-3)
+    assert ladder["tap_capacitance"] == pytest.approx(tap_capacitance, rel=1e-3, abs=1e-18)
+    assert ladder["resistance"] == pytest.approx(resistance, rel=1e-4)
+    assert ladder["sum_capacitance"] == pytest.approx(2e-15, rel=1e-2)
+    assert ladder["misfit"] < 1e-4
+
+
+def test_ladder_two_port_passes_what_the_tap_takes():
+    # at low frequency the tap takes Ct (1 - x)^2 from the body's (1 - 1/n^2) / 6
+    body, tap_capacitance = 0.65e-12, 0.14e-12
+    low = model_bench.ladder_two_port(22e6, body, 8, tap_capacitance, 2, 1.0)[0]
+    transfer = low[1, 0].imag / (2 * math.pi)
+    assert transfer == pytest.approx(body * (1 - 1 / 64) / 6 - tap_capacitance * 0.75 ** 2, rel=1e-4)
+    assert low[1, 0].real == pytest.approx(-1 / 22e6, rel=1e-6)
+    reference = block_admittances([1.0, 3e4], 22e6, body, 8, tap_capacitance, 2, ends=(0.0, 0.0), fast=(1e3, 0.0))
+    found = model_bench.ladder_two_port(22e6, body, 8, tap_capacitance, 2, [1.0, 3e4])
+    assert np.allclose(found, reference, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("damage", ["tap to ground", "second tap to ground", "not reciprocal", "sign", "narrow"])
+def test_ladder_fit_refuses_what_no_ladder_with_a_tap_gives(damage):
+    frequency = SWEEP
+    if damage == "tap to ground":
+        admittance = block_admittances(frequency, 22e6, 0.65e-12, 8, ground=(0.14e-12, 2))
+    elif damage == "second tap to ground":
+        admittance = block_admittances(frequency, 22e6, 0.65e-12, 8, 0.14e-12, 2, ground=(0.3e-12, 5))
+    else:
+        admittance = block_admittances(frequency, 22e6, 0.65e-12, 8, 0.14e-12, 2)
+    if damage == "not reciprocal":
+        admittance[:, 0, 1] *= 1.01
+    elif damage == "sign":
+        admittance = admittance.conj()
+    elif damage == "narrow":
+        frequency, admittance = frequency[20:40], admittance[20:40]
+    with pytest.raises(model_bench.BenchError, match="rf's admittances"):
+        model_bench.fit_ladder(frequency, admittance, 200e3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "text", "nan", "short row", "frequency falls"])
+def test_feedback_table_refuses_garbled_input(tmp_path, damage):
+    path = tmp_path / "feedback.txt"
+    if damage != "missing":
+        write_feedback_table(path, SWEEP, block_admittances(SWEEP, 22e6, 0.65e-12, 8, 0.14e-12, 2))
+        lines = path.read_text().splitlines()
+        if damage == "text":
+            lines[10] = lines[10].replace("e", "x", 1)
+        elif damage == "nan":
+            lines[10] = " ".join(["nan"] * 9)
+        elif damage == "short row":
+            lines[10] = " ".join(lines[10].split()[:5])
+        elif damage == "frequency falls":
+            lines[10], lines[20] = lines[20], lines[10]
+        path.write_text("\n".join(lines) + "\n")
     with pytest.raises(model_bench.BenchError):
-        model_bench.rf_body(*values)
+        model_bench.feedback_admittances(path)
 
 
 # transistor channel's response
@@ -347,7 +435,11 @@ def test_closed_loop_formula_tells_a0_and_sign_apart():
 
 
 def ladder_gain(frequency, code, parameters):
-    """The ideal channel with rf as its ladder of pieces, from the ladder's nodes."""
+    """The ideal channel with rf as its ladder of pieces and its tap, from the ladder's nodes.
+
+    The summing node is a virtual ground, so the output drives the ladder's far
+    end and the tap capacitor, and the current of the first piece flows into Cf.
+    """
     s = 2j * math.pi * frequency
     p = parameters
     pieces = p["RF_PIECES"]
@@ -362,6 +454,9 @@ def ladder_gain(frequency, code, parameters):
             matrix[k, k + 1] = -conductance
     drive = np.zeros(inner, complex)
     drive[-1] = conductance
+    if p["C_TAP"]:
+        matrix[p["RF_TAP"] - 1, p["RF_TAP"] - 1] += s * p["C_TAP"]
+        drive[p["RF_TAP"] - 1] += s * p["C_TAP"]
     nodes = np.linalg.solve(matrix, drive)
     transfer = nodes[0] * conductance
     return connected(code) / p["CF"] / (1 + transfer / (s * p["CF"]))
@@ -378,6 +473,40 @@ def test_rf_body_lifts_the_highpass_response(tmp_path):
             assert math.degrees(cmath.phase(gain / expected)) == pytest.approx(0.0, abs=0.3)
     # the body makes the peak that a plain resistor lacks
     assert 20 * math.log10(abs(ladder_gain(6e6, 0, parameters))) > 0.5
+
+
+TAPPED = {"RF": 0.2e6, "RF_BODY": 0.6e-12, "RF_PIECES": 8, "C_TAP": 0.13e-12, "RF_TAP": 2}
+
+
+def test_model_with_a_tap_follows_the_half_circuit(tmp_path):
+    parameters = dict(PARAMETERS, **TAPPED)
+    for frequency in (1.2e6, 2.5e6, 6e6):
+        gains = run_model(tmp_path, TAPPED, [frequency] * 4, settle_ns=1500.0, cycles=3)
+        for code, gain in enumerate(gains):
+            expected = ladder_gain(frequency, code, parameters)
+            assert 20 * math.log10(abs(gain)) == pytest.approx(20 * math.log10(abs(expected)), abs=0.02)
+            assert math.degrees(cmath.phase(gain / expected)) == pytest.approx(0.0, abs=0.3)
+
+
+def test_tap_moves_the_half_circuit_more_than_the_tolerance():
+    # what the test above must catch: the tap left out, doubled, or a node off
+    parameters = dict(PARAMETERS, **TAPPED)
+    right = [ladder_gain(f, 0, parameters) for f in (1.2e6, 2.5e6, 6e6)]
+    for change in ({"C_TAP": 0.0}, {"C_TAP": 0.26e-12}, {"RF_TAP": 3}):
+        wrong = [ladder_gain(f, 0, dict(parameters, **change)) for f in (1.2e6, 2.5e6, 6e6)]
+        assert max(max(abs(20 * math.log10(abs(a / b))) for a, b in zip(right, wrong)) / 0.02,
+                   max(abs(math.degrees(cmath.phase(a / b))) for a, b in zip(right, wrong)) / 0.3) > 3
+
+
+@pytest.mark.parametrize("changes", [dict(TAPPED, RF_TAP=8), dict(TAPPED, RF_TAP=0), dict(TAPPED, RF_BODY=0.0),
+                                     dict(TAPPED, C_TAP=-0.1e-12)])
+def test_model_refuses_a_tap_off_the_ladder(tmp_path, changes):
+    icarus()
+    model_bench.write_parameters(tmp_path, dict(PARAMETERS, **changes))
+    model = model_bench.Model(tmp_path)
+    with pytest.raises(model_bench.BenchError):
+        model.command(["vvp", "-n", str(model.programs[model_bench.STEP_NS]), "+frequency0=1e6", "+frequency1=1e6",
+                       "+frequency2=1e6", "+frequency3=1e6", "+settle_ns=100.0", "+cycles=2"], "vvp")
 
 
 def test_model_refuses_a_missing_frequency(tmp_path):
