@@ -502,7 +502,7 @@ def fit_ladder(frequency, admittance, fast_resistance):
                     "tap_capacitance": values[1], "tap": tap, "sum_capacitance": values[2],
                     "out_capacitance": values[3], "fast_capacitance": values[4], "misfit": error}
     if best is None:
-        raise BenchError("rf's admittances fit no ladder with a tap: every guess ends with a negative part")
+        raise BenchError("rf's admittances fit no ladder with a tap: every fit needs a negative capacitance")
     if best["misfit"] > LADDER_TOLERANCE:
         raise BenchError(f"rf's admittances fit no ladder with a tap: {100 * best['misfit']:.3g} % off at best, "
                          f"{best['pieces']} pieces with {best['tap_capacitance']:g} F at node {best['tap']}")
