@@ -256,24 +256,23 @@ These three curves are drawn by doc/plots/datasheet.py from the extracted run of
 Real-number model
 -----------------
 
-rtl/vga_channel_model.sv models the channel from its block parameters, with the controller's enables and fast as its inputs, so code changes and the hold behave as they do on silicon. It runs in Icarus Verilog and in Verilator (with --timing), on its own 50 ps step. Per side, the connected input capacitance Cin is C1A plus C1B, C2 and C4 as en1, en2 and en4 connect them. The model then follows these equations:
+rtl/vga_channel_model.sv models the channel from its block parameters, with the controller's enables, fast and pd as its inputs, so code changes, the hold and power-down behave as they do on silicon. It runs in Icarus Verilog and in Verilator (with --timing), on its own 50 ps step. Per side, the connected input capacitance Cc is C1A plus C1B, C2 and C4 as en1, en2 and en4 connect them, and the parked segments Cpk stay on the input behind the park switches. The model then follows these equations:
 
-- the summing node's charge relaxes through Rf, or Rf in parallel with Rfast while fast is high, with the time constant R times CF, which gives the high-pass corner;
-- the ideal output balances that charge against Cin times the input over CF, so the in-band gain is Cin over CF;
-- the feedback factor is beta = CF / (CF + Cin + CP), and the closed loop is A0 beta / ((1 + s/wa)(1 + s/wp2) + A0 beta), with wa = 2 pi F_UNITY / A0 and wp2 = 2 pi F_P2;
+- the input node holds C_INPUT, every unit and its wiring, behind the source's R_SOURCE (500 ohm a side); each connected unit reaches the summing node through R_CONNECT, and each parked unit reaches vcm through R_PARK, both per unit;
+- the OTA is A0 / ((1 + s/wa)(1 + s/wp2)), with wa = 2 pi F_UNITY / A0 and wp2 = 2 pi F_P2, and CF is everything that couples the summing node to the output besides Rf;
+- the loop of input node, segments, summing node and OTA is solved as one closed-loop filter (fifth order), so the in-band gain is Cc over CF, the bandwidth carries the source's pole and the switches, and the 1 MHz phase carries both;
+- Rf is a ladder of RF_PIECES pieces with half of each piece's share of RF_BODY at either end, and C_TAP from its node RF_TAP (counted from the summing node) to the output; the ladder's nodes move by the trapezoidal rule, and Rfast joins the summing node to the output while fast is high, which gives both high-pass corners and the shape of the response around them;
 - a segment that connects brings the charge of its top plate, parked at vcm, so the OTA's offset steps the output by the segment's capacitance over CF times that offset, and the hold removes the step;
 - the outputs sit at vcm plus CM_ERROR, and at DC the differential output is OFFSET;
-- while pd is high the outputs sit at vcm and the summing nodes follow them, so the model wakes as the channel does.
+- while pd is high the outputs sit at vcm and the summing nodes float on their charge, which Rfast carries to the outputs while fast is held, so the model wakes as the channel does.
 
-The model's high-pass response is first order. It leaves out Rf's body capacitance and Ctap, which shape the channel's response near the corner.
-
-The model bench (benches/model.py) simulates the blocks at the corner it is given and writes the model's parameters: the OTA's DC gain, gain-bandwidth product and second pole with its channel load, each segment's capacitance and Cf from the drawn array, Cp from the summing node with every other block on it, and Rf and Rfast from DC runs of the feedback block. It then runs the model at 1 MHz at each code in Icarus and compares it with the same bench's run of the transistor channel.
+The model bench (benches/model.py) runs plain decks of the blocks at the corner it is given (benches/model_ota.sp, model_array.sp, model_summing.sp, model_feedback.sp, model_switch.sp) and writes the model's parameters: the OTA's DC gain, gain-bandwidth product and second pole with its channel load, each segment's capacitance from the drawn array, CF and CP from the summing node with every other block on it, C_INPUT from the input node, the switches' resistances, and Rf, its body, its tap and Rfast from DC and AC runs of the feedback block driven from either end. It then runs the model in Icarus and the transistor channel in ngspice (benches/model_channel.sp, the ac bench's lane) and compares the 1 MHz gain and phase, the -3 dB bandwidth and both high-pass corners at every code. The model's own figures come from its own tone runs, with each -3 dB point found by a search on those runs.
 
 The parameters below come from the model run of ``make datasheet`` above (build/datasheet_model) and are written into the table by doc/characteristics.py.
 
 .. include:: model_parameters.rst
 
-OFFSET is below 0.1 uV at every corner, because the runs have no mismatch. The model gain error row of the electrical characteristics gives the model's distance from the transistors at 1 MHz. In the model run above the model reads 0.035 to 0.054 dB low at tt, slow_cold and slow_hot and 0.034 to 0.044 dB high at fast_hot. The model leaves out Ctap, and the extracted channel's 1 MHz gain at tt is about 0.07 dB higher at every code in the runs above than in the runs of ``make datasheet`` recorded at commit f9c8e85, before Ctap was added. Two effects that the model leaves out accounted for most of it at commit f9c8e85, where the model read 0.015 to 0.044 dB high at every code and corner: the coupling from the output to the connected segments' top plates, which adds to Cf (about 0.02 dB at code 3), and the OTA's input conductance and Rf's distributed loss on the summing node (about 0.01 dB at every code). These shares come from a trial of the model bench at tt, recorded with commit 59d397f, with both effects added to the loop equation, which left 0.002 to 0.007 dB. The trial's script was not kept. The design has changed since by the Rf tap capacitor and the power-down devices, and the trial has not been repeated.
+OFFSET is below 0.1 uV at every corner, because the runs have no mismatch. The model's distance from the transistors on each compared figure is in the electrical characteristics above, every one within its row.
 
 Drawn blocks
 ------------
