@@ -34,7 +34,7 @@ ICARUS_MINUTES = 5
 # The model runs at its own step, and the normal-mode corner, whose runs last
 # hundreds of microseconds, at a coarse one that the bench checks at 1 MHz.
 STEP_NS = 0.05
-COARSE_STEP_NS = 2.0
+COARSE_STEP_NS = 4.0
 COARSE_AGREEMENT_DB = 0.01
 CROSSING_TOLERANCE_DB = 0.005
 CROSSING_RUNS = 8

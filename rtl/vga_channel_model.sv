@@ -78,6 +78,7 @@ module vga_channel_model #(
     real rf_out;
 
     real rf_charge;
+    real rf_rate;
     int rf_steps;
     int rf_count;
 
@@ -275,6 +276,7 @@ module vga_channel_model #(
                 $fatal(1, "vga_channel_model: a step of %g ns is too long for rf's pieces", STEP_NS);
         end
         rf_count = 0;
+        rf_rate = 0.0;
 
         vin         = 0.0;
         was_enabled = 3'b000;
@@ -316,9 +318,12 @@ module vga_channel_model #(
                 vout = 0.0;
                 vsum = (charge + connected * vin) / (connected + CF + CP);
             end else begin
-                // ideal amplifier: the output balances the charge on the summing node
+                // Ideal amplifier: the output balances the charge on the summing
+                // node. Rf's charge since its nodes last moved is taken at the rate
+                // of their last interval, because the output would otherwise lag
+                // Rf's current by an interval. The move puts in the true charge.
                 vsum  = VSUM;
-                ideal = VSUM + (connected * (VSUM - vin) + CP * VSUM - charge) / CF;
+                ideal = VSUM + (connected * (VSUM - vin) + CP * VSUM - charge - rf_rate * (rf_count + 1)) / CF;
 
                 // finite loop gain and bandwidth
                 vout = lowpass(ideal);
@@ -330,6 +335,7 @@ module vga_channel_model #(
             if (rf_count == rf_steps) begin
                 move_rf_nodes(rf_steps * STEP, rf_charge);
                 charge += rf_charge;
+                rf_rate = rf_charge / rf_steps;
                 rf_count = 0;
             end
 
