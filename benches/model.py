@@ -752,9 +752,9 @@ def main():
     ladder = fit_ladder(*feedback_admittances(folder / "feedback.txt"), rfast)
     body, pieces = ladder["body"], ladder["pieces"]
 
-    # The summing run's couplings at 1 MHz hold what the ladder takes there,
-    # which the model's ladder carries itself, so it is taken out: its transfer
-    # from Cf, and all it holds beyond its end share at the summing node from Cp.
+    # The summing run's couplings at 1 MHz include the ladder's own, which the
+    # model's ladder carries itself. Its transfer is taken out of Cf, and what
+    # it holds at the summing node beyond its end share out of Cp.
     carried = ladder_two_port(ladder["resistance"], body, pieces, ladder["tap_capacitance"], ladder["tap"],
                               FREQUENCY)[0] / (2j * math.pi * FREQUENCY)
     ladder_transfer = -carried[1, 0].real
