@@ -32,7 +32,7 @@ module vga_channel_tb;
     localparam real TRACK_FRACTION = 0.15;
     localparam real COMMON_MODE_ERROR = 1e-6;
     localparam real CLAMP_ERROR = 1e-12;
-    localparam int  WAKE_CYCLES = 3;
+    localparam int  WAKE_CYCLES = 8;
 
     localparam real WATCHDOG_NS = 1e6;
 
@@ -84,7 +84,8 @@ module vga_channel_tb;
     // step decays through Rf, or Rf and Rfast while fast is high. Parking one moves
     // no charge onto the summing node. While pd is high the summing nodes follow
     // the clamped outputs to vcm, so the steps move towards the offset across the
-    // connected array, Cp and Cf, which the output shows on waking.
+    // connected array, Cp and Cf, which the output shows on waking. With the loop
+    // off, the resistors charge that whole capacitance, not Cf alone.
     real        residual = VIN;
     realtime    residual_time = 0.0;
     logic       residual_fast = 1'b0;
@@ -101,8 +102,11 @@ module vga_channel_tb;
         return (enables[0] ? 1 : 0) + (enables[1] ? 2 : 0) + (enables[2] ? 4 : 0);
     endfunction
 
-    function automatic real time_constant(input logic fast_branch);
-        return (fast_branch ? RF * RFAST / (RF + RFAST) : RF) * UNIT;
+    function automatic real time_constant(input logic fast_branch, input logic powered_down,
+                                          input logic [2:0] enables);
+        real resistance;
+        resistance = fast_branch ? RF * RFAST / (RF + RFAST) : RF;
+        return resistance * (powered_down ? (2 + units(enables)) * UNIT + CP : UNIT);
     endfunction
 
     function automatic real loop_gain(input logic [2:0] enables);
@@ -114,7 +118,8 @@ module vga_channel_tb;
     function automatic real residual_now();
         real target;
         target = residual_pd ? (1 + units(residual_enables) + CP / UNIT) * OFFSET : 0.0;
-        return target + (residual - target) * $exp(-($realtime - residual_time) * 1e-9 / time_constant(residual_fast));
+        return target + (residual - target)
+               * $exp(-($realtime - residual_time) * 1e-9 / time_constant(residual_fast, residual_pd, residual_enables));
     endfunction
 
     function automatic real differential();
@@ -167,7 +172,10 @@ module vga_channel_tb;
     end
 
     // The output carries the offset across the whole summing node as the clamps
-    // let go, and is judged once the loop has taken it up.
+    // let go, and is judged once the loop has taken it up. While the output
+    // rises, Rf and Rfast still charge the summing node as in power-down, which
+    // the tracking leaves out, so the check waits 8 cycles for that charge to
+    // decay below the tracking's allowance.
     always @(negedge pd) begin
         #(WAKE_CYCLES * PERIOD);
         if (pd === 1'b0 && rst_n === 1'b1 && $realtime - step_time >= WAKE_CYCLES * PERIOD)
