@@ -72,7 +72,7 @@ $(TB_VVP): rtl/vga_control.sv tb/vga_control_tb.sv tb/control_stimulus.svh
 test: test-own test-rtl signoff
 
 test-own: layout
-	python3 -m pytest -q -p no:cacheprovider tests
+	python3 -m pytest -q -p no:cacheprovider -n $(JOBS) tests
 
 test-rtl: $(TB_VVP)
 	vvp -n $<

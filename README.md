@@ -96,4 +96,4 @@ The drawn blocks are shown in doc/plots/ (vga_ota.png, vga_cmfb.png, vga_array.p
 | `make overload` | the recovery after a 4x overload at code 3, fast_hot, schematic (benches/records.toml) |
 | `make offset300` | the offset bench over 300 mismatch samples at tt and fast_hot |
 
-The project needs these tools of the machine: ngspice 45 with its XSPICE code models and Icarus Verilog's ivlng bridge, Icarus Verilog, Verilator, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for `make datasheet`), KLayout's Python module (in `$PYTHON_EXE` for the layout scripts, and from PyPI for the layout tests), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges the channel against the specification's limits at every corner, and the drawn blocks for DRC, LVS and extraction, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The reference manual of the channel, with its electrical characteristics, curves and application notes, is doc/datasheet.rst.
+The project needs these tools of the machine: ngspice 45 with its XSPICE code models and Icarus Verilog's ivlng bridge, Icarus Verilog, Verilator, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and pytest-xdist (and matplotlib for `make datasheet`), KLayout's Python module (in `$PYTHON_EXE` for the layout scripts, and from PyPI for the layout tests), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges the channel against the specification's limits at every corner, and the drawn blocks for DRC, LVS and extraction, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The reference manual of the channel, with its electrical characteristics, curves and application notes, is doc/datasheet.rst.
