@@ -294,7 +294,7 @@ Drawn blocks
      - 125.2 x 112.2 um
      - 14,047 um2
 
-The outlines are those of the GDS that ``make layout`` builds on the current design. Each block is drawn by a klayout.db script under layout/, and its own configuration (``signoff run signoff/vga_ota.toml`` and its two siblings) checks it in the kit's DRC and LVS decks. Those checks were last recorded clean in the CI run on commit f9c8e85, before the power-down devices were drawn into vga_ota and vga_cmfb. The pictures are rendered from the built GDS by doc/plots/layouts.py.
+The outlines are those of the GDS that ``make layout`` builds on the current design. Each block is drawn by a klayout.db script under layout/, and its own configuration (``signoff run signoff/vga_ota.toml`` and its two siblings) checks it in the kit's DRC and LVS decks. All three were clean, with the power-down devices drawn into vga_ota and vga_cmfb, in the CI run on commit c385073. The pictures are rendered from the built GDS by doc/plots/layouts.py.
 
 .. image:: plots/vga_ota.png
 

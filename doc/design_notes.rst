@@ -231,7 +231,7 @@ A capacitor from a tap of Rf to the output returns a current that leads, and can
      - 0.955 dB at slow_hot, code 3
      - kept
 
-Other taps and sizes were run at slow_hot and fast_hot only: 1/4 with 7.5 and 8.5 um squares left 0.59 and 0.35 dB of peak at fast_hot, 1/8 with 6 and 7 um squares 0.97 and 0.75 dB, and the middle with 11.5 and 13.5 um squares 0.40 and 0.19 dB with 1.07 and 1.11 dB of flatness at slow_hot. The kept capacitor raises the normal-mode corner by about 12 %, to 24.3 kHz at fast_hot, and the input-referred noise at fast_hot from 31.5 uVrms (the CI run on f9c8e85) to 31.9 uVrms (`signoff sim signoff/ladrix.toml noise function --corner fast_hot,slow_hot`). The gain steps, the function row (0.147 dB at fast_hot, same run), and start-up (0.72 us), recovery (1.83 us) and the common-mode step (0.116 dB) at slow_cold (`signoff sim signoff/ladrix.toml startup recovery cm_step --corner slow_cold`) stayed met. Flatness at slow_hot, code 3, is set by the OTA's roll-off (about 0.9 dB of it at 8.125 MHz) and was 0.931 dB before the change. The runs named in this entry were made at commit fff1cda, with the power-down devices in, apart from the CI run on f9c8e85.
+Other taps and sizes were run at slow_hot and fast_hot only: 1/4 with 7.5 and 8.5 um squares left 0.59 and 0.35 dB of peak at fast_hot, 1/8 with 6 and 7 um squares 0.97 and 0.75 dB, and the middle with 11.5 and 13.5 um squares 0.40 and 0.19 dB with 1.07 and 1.11 dB of flatness at slow_hot. The kept capacitor raises the normal-mode corner by about 12 %, to 24.3 kHz at fast_hot, and the input-referred noise at fast_hot from 31.5 uVrms (the CI run on f9c8e85) to 31.9 uVrms (`signoff sim signoff/ladrix.toml noise function --corner fast_hot,slow_hot`). The gain steps, the function row (0.147 dB at fast_hot, same run), and start-up (0.72 us), recovery (1.83 us) and the common-mode step (0.116 dB) at slow_cold (`signoff sim signoff/ladrix.toml startup recovery cm_step --corner slow_cold`) stayed met. Flatness at slow_hot, code 3, is set by the OTA's roll-off (about 0.9 dB of it at 8.125 MHz) and was 0.931 dB before the change. The runs named in this entry were made at commit fff1cda, before the power-down devices, apart from the CI run on f9c8e85.
 
 Settle figure against the simulator's tolerance
 -----------------------------------------------

@@ -165,8 +165,8 @@ The third release was read as a design review: circuits, layout scripts with the
    * - 25
      - The planted fault summing_wire_on_output was caught only because the model took Cf from the array alone.
      - moderate
-     - Cf in the model is the summing node's whole coupling to the output. The model fault was planted again on purpose, in the channel's top-level wiring that the block runs do not see.
-     - model rows; the model fault's patch
+     - Cf in the model is the summing node's whole coupling to the output, with which the model tracks the old fault, so that patch was removed. The model fault was planted again on purpose in the channel's top-level wiring, which the block runs do not see: the n side's fast gate taken from pd.
+     - the model_highpass_fast row, which the fault tests/faults/fast_gate_on_pd.patch fails (CI run on c385073)
    * - 26
      - The flow script failed only on lines that start with an error, so a constraint that matches nothing left a port untimed with positive slack. Antennas were not read.
      - moderate
