@@ -1,7 +1,7 @@
 CONFIG := signoff/ladrix.toml
 # the drawn blocks' own configurations first, then the channel's
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
-BENCHES := ac noise hd3 offset settle supply function stability startup recovery cm_step model logic flow
+BENCHES := ac noise hd3 offset settle supply function stability startup recovery cm_step powerdown model logic flow
 JOBS ?= $(shell nproc)
 TYPICAL := build/typical
 
