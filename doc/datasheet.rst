@@ -225,12 +225,13 @@ The source column says what was simulated. Extracted means that vga_ota, vga_cmf
 
 The table is written by doc/characteristics.py from the runs of ``make datasheet`` on the current design, at the four corners, and is not edited by hand:
 
-- extracted: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability function startup recovery cm_step powerdown --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet``
+- extracted: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability function startup recovery cm_step --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet``
+- power-down: ``signoff sim signoff/ladrix.toml powerdown --out build/datasheet_powerdown``, extracted, at the corners of its rows (the four corners)
 - schematic: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability --schematic --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_schematic``
 - model: ``signoff sim signoff/ladrix.toml model --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_model``
 - mismatch, for the offset and settle rows: ``signoff sim signoff/ladrix.toml offset settle --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_mismatch`` (``make mismatch``), extracted, over the fixed-seed samples of their rows
 
-The offset row gives the worst code's mean and 3 sigma over the samples, the larger of the mean less and plus 3 sigma in magnitude, and the settle row the largest error of any sample after either change. Both leave the minimum out. Where a row has one value for each code, mode or step, the typical column gives their range at tt. The three power-down rows come from the powerdown bench, which runs code 3 through the controller with enable low for 13 us and a chip reference, a kit PMOS mirror from vdd, left on. Its power-down current is the mean of the currents from vdd and from the vcm source over 2 us from 10 us after pd rises. The model's rows compare it with the extracted channel at the same corner, in the model bench's own run of the transistors.
+The offset row gives the worst code's mean and 3 sigma over the samples, the larger of the mean less and plus 3 sigma in magnitude, and the settle row the largest error of any sample after either change. Both leave the minimum out. Where a row has one value for each code, mode or step, the typical column gives their range at tt. The extracted run behind the current table still carried the power-down bench in the same command, before that bench moved to a run of its own, and its power-down figures equal those of the power-down run. The three power-down rows come from the powerdown bench, which runs code 3 through the controller with enable low for 13 us and a chip reference, a kit PMOS mirror from vdd, left on. Its power-down current is the mean of the currents from vdd and from the vcm source over 2 us from 10 us after pd rises. The model's rows compare it with the extracted channel at the same corner, in the model bench's own run of the transistors.
 
 .. include:: characteristics.rst
 
