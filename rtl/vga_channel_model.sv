@@ -339,8 +339,14 @@ module vga_channel_model #(
                 rf_count = 0;
             end
 
-            voutp = vcm + CM_ERROR - 0.5 * vout;
-            voutn = vcm + CM_ERROR + 0.5 * vout;
+            // the clamps hold both outputs on vcm itself, whatever the loop's error
+            if (pd === 1'b1) begin
+                voutp = vcm;
+                voutn = vcm;
+            end else begin
+                voutp = vcm + CM_ERROR - 0.5 * vout;
+                voutn = vcm + CM_ERROR + 0.5 * vout;
+            end
         end
     end
 
