@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 from startup_post import BANDS
@@ -15,18 +17,24 @@ CYCLES = 10
 CURRENT_DELAY = 10e-6
 CURRENT_SPAN = 2e-6
 
-# The steady gain is fitted this long after the power-up hold, and the wake-up gain this long after
-# the wake-up hold.
-STEADY_DELAY = 4e-6
+# The steady gain is fitted from this long after the first burst starts, and the wake-up gain from
+# this long after the wake-up hold ends. The wake-up burst must start within TONE_DELAY of the hold's
+# end, so that the fit window is filled and the wake-up is judged on a quiet input.
+STEADY_DELAY = 1e-6
 WAKE_DELAY = 2e-6
+TONE_DELAY = (1.3e-6, 1.7e-6)
+# The tone must be on this long before the fit window opens, many time constants of the closed loop.
+TONE_LEAD = 0.25e-6
+# The fit window's input must carry the steady burst's amplitude within this fraction.
+FILLED = 0.02
 
 # The operating point before power-down is the mean over this window after the power-up hold, with
-# the input quiet. It serves as the final value of the wake-up, because the tone that follows the
-# wake-up leaves no quiet stretch in which the channel could be seen at rest again.
+# the input quiet. It is the final value of the wake-up, because the tone that follows the wake-up
+# leaves no quiet stretch in which the channel could be seen at rest again.
 REFERENCE_WINDOW = (1.5e-6, 3.0e-6)
 # The input counts as quiet within 1 mV, above the 0.2 mV kick that the channel itself gives it when
-# pd moves. The wake-up is judged until a guard time before the tone returns, because the outputs
-# follow its first nanoseconds at eight times its slope.
+# pd moves. Settling is judged until a guard time before the tone returns, because the outputs
+# follow its first nanoseconds at eight times its slope, and needs this much quiet time after it.
 QUIET = 1e-3
 GUARD = 0.1e-6
 EVIDENCE = 1e-6
@@ -46,88 +54,121 @@ def quiet_until(time, vin, start):
     return float(time[after][0]) - GUARD
 
 
-def supply_current(table, start, stop):
-    """Mean of the currents drawn from vdd and from the vcm source together, in amperes.
+def tone_start(time, vin, after):
+    """The first time after `after` at which the differential input leaves the quiet band."""
+    found = (time >= after) & (abs(vin) > QUIET)
+    if not found.any():
+        raise ValueError(f"no tone after {after:.6g} s")
+    return float(time[found][0])
 
-    vmeter passes the supply on to the channel, so its branch current is the current drawn; vreference
-    delivers the negative of its own.
+
+def currents(table, start, stop):
+    """Power-down current and the current that the vcm source sinks, in amperes.
+
+    vmeter passes the supply on to the channel, so its branch current is the current drawn. The vcm
+    source delivers the negative of its branch current: what it delivers is added, and what it sinks
+    has already come from vdd, so it is only reported.
     """
-    drawn = table["i(vmeter)"] - table["i(vreference)"]
-    return measure.average(table["time"], drawn, start, stop)
-
-
-def wakeup_time(table, reference, enable_rise, hold_end, quiet_end):
-    """Time from enable rising until the outputs and summing nodes stay in their bands and fast has fallen."""
     time = table["time"]
-    signals = {
-        "output common mode": (table["v(outp)"] + table["v(outn)"]) / 2,
-        "differential output": table["v(outp)"] - table["v(outn)"],
-        "summing-node common mode": (table["v(xdut.sum_p)"] + table["v(xdut.sum_n)"]) / 2,
+    drawn = measure.average(time, table["i(vmeter)"], start, stop)
+    delivered = measure.average(time, -table["i(vreference)"], start, stop)
+    return drawn + max(delivered, 0.0), max(-delivered, 0.0)
+
+
+def channel_signals(table, prefix=""):
+    outp, outn = table[f"v({prefix}outp)"], table[f"v({prefix}outn)"]
+    summing = prefix.replace("step_", "xstep.") if prefix else "xdut."
+    return {
+        "output common mode": (outp + outn) / 2,
+        "differential output": outp - outn,
+        "summing-node common mode": (table[f"v({summing}sum_p)"] + table[f"v({summing}sum_n)"]) / 2,
     }
-    inside = (time >= enable_rise) & (time <= quiet_end)
+
+
+def settled_at(time, signals, reference, start, quiet_end):
+    """When every signal stays in its start-up band around its mean over the reference window, judged until quiet_end."""
+    inside = (time >= start) & (time <= quiet_end)
     settling = []
     for name, signal in signals.items():
         final = measure.average(time, signal, *reference)
         settling.append((signal[inside], final, BANDS[name]))
-    settled = max(measure.settling_time(time[inside], settling, start=enable_rise), hold_end)
+    settled = measure.settling_time(time[inside], settling, start=start)
     if quiet_end - settled < EVIDENCE:
-        raise ValueError(f"the input is quiet for only {(quiet_end - settled) * 1e6:.3g} us after the wake-up")
-    return settled - enable_rise
+        raise ValueError(f"the input is quiet for only {(quiet_end - settled) * 1e6:.3g} us after the channel settles")
+    return settled
 
 
 def main(arguments):
     path = measure.run_file(arguments[0] if arguments else "powerdown.txt")
     columns = ["time", "v(enable)", "v(pd)", "v(fast)", "v(outp)", "v(outn)", "v(xdut.sum_p)", "v(xdut.sum_n)",
-               "i(vmeter)", "i(vreference)"]
+               "i(vmeter)", "i(vreference)", "v(step_outp)", "v(step_outn)", "v(xstep.sum_p)", "v(xstep.sum_n)"]
     table = measure.read_table(path, columns)
     time = table["time"]
     threshold = float(os.environ.get("SIGNOFF_VDD") or table["v(enable)"].max()) / 2
     vin = measure.difference(table, "inp", "inn")
     vout = measure.difference(table, "outp", "outn")
 
+    def edges(name, rising):
+        return measure.crossings(time, table[name], threshold, rising=rising)
+
     # the sequence: power-up hold, enable low, pd high, enable high, pd low, wake-up hold
-    enable_fall = single(measure.crossings(time, table["v(enable)"], threshold, rising=False), "fall of enable")
-    enable_rise = single(measure.crossings(time, table["v(enable)"], threshold, rising=True), "rise of enable")
-    pd_rises = measure.crossings(time, table["v(pd)"], threshold, rising=True)
-    pd_falls = measure.crossings(time, table["v(pd)"], threshold, rising=False)
-    fast_falls = measure.crossings(time, table["v(fast)"], threshold, rising=False)
+    enable_fall = single(edges("v(enable)", False), "fall of enable")
+    enable_rise = single(edges("v(enable)", True), "rise of enable")
     if enable_rise < enable_fall:
         raise ValueError("enable rises before it falls")
-    pd_rise = single([t for t in pd_rises if enable_fall < t < enable_rise], "rise of pd while enable is low")
-    pd_fall = single([t for t in pd_falls if t > enable_rise], "fall of pd after enable rises")
+    pd_rise = single([t for t in edges("v(pd)", True) if enable_fall < t < enable_rise], "rise of pd while enable is low")
+    pd_fall = single([t for t in edges("v(pd)", False) if t > enable_rise], "fall of pd after enable rises")
+    fast_falls = edges("v(fast)", False)
     power_up_end = single([t for t in fast_falls if t < enable_fall], "end of the power-up hold")
     hold_end = single([t for t in fast_falls if t > pd_fall], "end of the wake-up hold")
     if measure.value_at(time, table["v(pd)"], power_up_end) > threshold:
         raise ValueError("pd is high when the power-up hold ends")
+    reference = (power_up_end + REFERENCE_WINDOW[0], power_up_end + REFERENCE_WINDOW[1])
 
     # supply current in power-down
     start = pd_rise + CURRENT_DELAY
     stop = start + CURRENT_SPAN
     if stop > enable_rise:
         raise ValueError(f"enable rises at {enable_rise:.6g} s, inside the current window")
-    current = supply_current(table, start, stop)
+    current, sunk = currents(table, start, stop)
 
-    # wake-up against the operating point before power-down
-    reference = (power_up_end + REFERENCE_WINDOW[0], power_up_end + REFERENCE_WINDOW[1])
+    # the channel's own settling after pd falls, and the wake-up
     around = (time >= reference[0]) & (time <= reference[1])
     if not around.any() or abs(vin[around]).max() > QUIET:
         raise ValueError("the input is not quiet over the reference window")
-    if abs(vin[(time >= enable_rise) & (time <= hold_end)]).max() > QUIET:
-        raise ValueError("the input is not quiet during the wake-up hold")
-    wakeup = wakeup_time(table, reference, enable_rise, hold_end, quiet_until(time, vin, enable_rise))
+    burst = tone_start(time, vin, enable_rise)
+    if not TONE_DELAY[0] <= burst - hold_end <= TONE_DELAY[1]:
+        raise ValueError(f"the wake-up tone starts {(burst - hold_end) * 1e6:.3g} us after the hold ends, outside "
+                         f"{TONE_DELAY[0] * 1e6:g} to {TONE_DELAY[1] * 1e6:g} us")
+    settled = settled_at(time, channel_signals(table), reference, pd_fall, burst - GUARD)
+    wakeup = max(settled, hold_end) - enable_rise
 
-    # 1 mhz gain, steady and after the wake-up
-    steady_start = power_up_end + STEADY_DELAY
+    # the step lane, quiet to the end
+    step_settled = settled_at(time, channel_signals(table, "step_"), reference, pd_fall, float(time[-1]))
+
+    # 1 mhz gain, steady and after the wake-up, each over a window that the tone fills
+    steady_start = tone_start(time, vin, reference[1]) + STEADY_DELAY
     if steady_start + CYCLES / FREQUENCY > enable_fall:
         raise ValueError("the steady window runs past the fall of enable")
-    gains = [measure.tone_gain(time, vin, vout, FREQUENCY, steady_start, CYCLES),
-             measure.tone_gain(time, vin, vout, FREQUENCY, hold_end + WAKE_DELAY, CYCLES)]
+    windows = [steady_start, hold_end + WAKE_DELAY]
+    if windows[1] < burst + TONE_LEAD or windows[1] + CYCLES / FREQUENCY > time[-1]:
+        raise ValueError("the wake-up tone does not fill the wake-up fit window")
+    levels = []
+    for begin in windows:
+        levels.append(np.sqrt(measure.average(time, vin ** 2, begin, begin + CYCLES / FREQUENCY)))
+    if abs(levels[1] / levels[0] - 1) > FILLED:
+        raise ValueError(f"the wake-up fit window's input is {levels[1] / levels[0]:.3g} of the steady burst's")
+    gains = [measure.tone_gain(time, vin, vout, FREQUENCY, begin, CYCLES) for begin in windows]
     for gain in gains:
         if gain.real <= 0:
             raise ValueError(f"gain {gain:.4g} is inverted or in quadrature")
     steady_db, wake_db = (20 * math.log10(abs(gain)) for gain in gains)
 
     print(f"pd_current_ua = {current * 1e6:.4f}")
+    print(f"vcm_sink_ua = {sunk * 1e6:.4f}")
+    print(f"settle_us = {(settled - pd_fall) * 1e6:.3f}")
+    print(f"step_settle_us = {(step_settled - pd_fall) * 1e6:.3f}")
+    print(f"hold_us = {(hold_end - pd_fall) * 1e6:.3f}")
     print(f"wakeup_us = {wakeup * 1e6:.3f}")
     print(f"steady_gain_db = {steady_db:.4f}")
     print(f"wakeup_gain_db = {wake_db - steady_db:.4f}")

@@ -18,14 +18,18 @@ STEADY_SPAN = 5e-6
 def main(arguments):
     # startup.txt counts from the supply at 90 %; --from T counts from T seconds, for a supply
     # that is already up (the recovery bench)
+    # --pd also prints the settling from pd's last fall, for a run that saves v(pd)
     start = None
     if "--from" in arguments:
         place = arguments.index("--from")
         start = float(arguments[place + 1])
         del arguments[place:place + 2]
+    from_pd = "--pd" in arguments
+    if from_pd:
+        arguments.remove("--pd")
     path = measure.run_file(arguments[0] if arguments else "startup.txt")
     figure = arguments[1] if len(arguments) > 1 else "startup_us"
-    columns = ["time", "v(vdd)", "v(outp)", "v(outn)", "v(xdut.sum_p)", "v(xdut.sum_n)"]
+    columns = ["time", "v(vdd)", "v(outp)", "v(outn)", "v(xdut.sum_p)", "v(xdut.sum_n)"] + ["v(pd)"] * from_pd
     table = measure.read_table(path, columns)
     time, supply = table["time"], table["v(vdd)"]
     vdd = float(os.environ.get("SIGNOFF_VDD") or supply.max())
@@ -49,6 +53,11 @@ def main(arguments):
 
     settled = measure.settling_time(time, settling, start=ready)
     print(f"{figure} = {(settled - ready) * 1e6:.3f}")
+    if from_pd:
+        falls = measure.crossings(time, table["v(pd)"], vdd / 2, rising=False)
+        if len(falls) == 0 or falls[-1] < ready:
+            raise ValueError("pd does not fall after the start")
+        print(f"pd_settle_us = {(max(settled, falls[-1]) - falls[-1]) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
-"""Write the datasheet's electrical-characteristics and model-parameter tables from the runs of `make datasheet`."""
+"""Write the datasheet's tables and the README's results table from the runs of `make datasheet`."""
 
 import argparse
+import csv
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,19 +19,91 @@ RUNS = {
     "model": "build/datasheet_model",
     "mismatch": "build/datasheet_mismatch",
     "powerdown": "build/datasheet_powerdown",
+    "logic": "build/datasheet_logic",
 }
+CONFIG = "signoff/ladrix.toml"
 
-# model figures that the model bench may print besides model_error_db, with their rows
-MODEL_EXTRAS = [
-    ("model_bandwidth_error_pct", "Model bandwidth error (%)", "-3 dB bandwidth, every code, model against extracted", 2),
-    ("model_highpass_error_pct", "Model high-pass error (%)", "normal-mode high-pass corner, every code, model against extracted", 2),
-    ("model_highpass_fast_error_pct", "Model fast-settle corner error (%)", "fast-settle high-pass corner, every code, model against extracted", 2),
-    ("model_phase_error_deg", "Model phase error (deg)", "1 MHz, every code, model against extracted", 2),
-]
+# the run that holds each bench's rows, and what its figures come from
+BENCH_RUNS = {
+    "offset": "mismatch", "settle": "mismatch", "model": "model", "powerdown": "powerdown",
+    "logic": "logic", "flow": "logic",
+}
+SOURCES = {
+    "extracted": "transistors, OTA, CMFB and arrays extracted",
+    "mismatch": "transistors, OTA, CMFB and arrays extracted, mismatch samples",
+    "model": "model against the extracted transistors",
+    "powerdown": "transistors, OTA, CMFB and arrays extracted",
+    "logic": "controller RTL and the model in Icarus and Verilator",
+}
+FLOW_SOURCE = "routed controller, OpenSTA at slow and fast"
 
 
 class RunError(Exception):
     pass
+
+
+class Limits:
+    """The rows of the channel's configuration, with the files that it includes."""
+
+    def __init__(self, path):
+        self.corners, self.rows, self.locked = [], {}, set()
+        self.read(Path(path), set(), False)
+        if not self.rows:
+            raise RunError(f"{path}: no [[spec]] rows")
+
+    def read(self, path, seen, included):
+        if path in seen:
+            raise RunError(f"{path}: included twice")
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RunError(f"{path}: {error}") from None
+        if "include" in data:
+            self.read(ROOT / data["include"], seen, True)
+        self.corners += [corner["name"] for corner in data.get("corner", [])]
+        for row in data.get("spec", []):
+            if row["name"] in self.rows:
+                raise RunError(f"{path}: row {row['name']} given twice")
+            if "min" not in row and "max" not in row:
+                raise RunError(f"{path}: row {row['name']} has no limit")
+            self.rows[row["name"]] = row
+            if included:
+                self.locked.add(row["name"])
+
+    def row(self, name):
+        if name not in self.rows:
+            raise RunError(f"no row {name} in the configuration")
+        return self.rows[name]
+
+    def text(self, name, corner_note=True):
+        """The row's limit in words, as the configuration gives it."""
+        row = self.row(name)
+        low, high = row.get("min"), row.get("max")
+        if low is not None and high is not None:
+            text = f"{low:g} to {high:g}" if low != -high else f"within {high:g}"
+        elif high is not None:
+            text = f"at most {high:g}"
+        else:
+            text = f"at least {low:g}"
+        corners = row.get("corners", self.corners)
+        if corner_note and corners != self.corners:
+            text += " at " + ", ".join(corners)
+        if row.get("stretch"):
+            text += " (stretch)"
+        return text
+
+    def texts(self, *names):
+        return ", ".join(self.text(name) for name in names)
+
+    def margin(self, name, value):
+        row = self.row(name)
+        margins = []
+        if "min" in row:
+            margins.append(value - row["min"])
+        if "max" in row:
+            margins.append(row["max"] - value)
+        return min(margins)
 
 
 class Figure:
@@ -41,8 +115,8 @@ class Figure:
 
 
 class Row:
-    def __init__(self, parameter, conditions, limit, digits, lines, statistic="all", minimum=True):
-        self.parameter, self.conditions, self.limit = parameter, conditions, limit
+    def __init__(self, parameter, conditions, specs, digits, lines, statistic="all", minimum=True):
+        self.parameter, self.conditions, self.specs = parameter, conditions, specs
         self.digits, self.lines = digits, lines
         self.statistic, self.minimum = statistic, minimum
 
@@ -50,7 +124,7 @@ class Row:
 def code_rows():
     rows = []
     for code in range(4):
-        rows.append(Row(f"Gain, code {code} (dB)", "1 MHz", "", 3, [
+        rows.append(Row(f"Gain, code {code} (dB)", "1 MHz", (), 3, [
             ("extracted", Figure("extracted", "ac", "gain_db", 4, code)),
             ("schematic", Figure("schematic", "ac", "gain_db", 4, code)),
             ("model", Figure("model", "model", "model_gain_db", 4, code)),
@@ -67,55 +141,72 @@ def extracted(bench, name, count):
     return [("extracted", Figure("extracted", bench, name, count))]
 
 
-def table_rows(model_extras):
+def powerdown(name):
+    return [("extracted", Figure("powerdown", "powerdown", name, 1))]
+
+
+def model(name):
+    return [("model", Figure("model", "model", name, 4))]
+
+
+def table_rows():
     rows = code_rows()
     rows += [
-        Row("Gain step between adjacent codes (dB)", "1 MHz, three steps", "5.77 to 6.27", 3,
+        Row("Gain step between adjacent codes (dB)", "1 MHz, three steps", ("gain_step",), 3,
             both("ac", "gain_step_db", 3)),
-        Row("Model gain error (dB)", "1 MHz, every code, model against extracted", "at most 0.3", 3,
-            [("model", Figure("model", "model", "model_error_db", 4))]),
-    ]
-    for name, parameter, conditions, digits in MODEL_EXTRAS:
-        if name in model_extras:
-            rows.append(Row(parameter, conditions, "", digits, [("model", Figure("model", "model", name, 4))]))
-    rows += [
-        Row("-3 dB bandwidth (MHz)", "code 3 lowest, code 0 highest", "at least 10", 1,
+        Row("Model gain error (dB)", "1 MHz, every code, model against extracted", ("model_gain",), 3,
+            model("model_error_db")),
+        Row("Model bandwidth error (%)", "-3 dB bandwidth, every code, model against extracted",
+            ("model_bandwidth",), 2, model("model_bandwidth_error_pct")),
+        Row("Model high-pass error (%)", "normal-mode high-pass corner, every code, model against extracted",
+            ("model_highpass",), 2, model("model_highpass_error_pct")),
+        Row("Model fast-settle corner error (%)", "fast-settle high-pass corner, every code, model against extracted",
+            ("model_highpass_fast",), 2, model("model_highpass_fast_error_pct")),
+        Row("Model phase error (deg)", "1 MHz, every code, model against extracted", ("model_phase",), 2,
+            model("model_phase_error_deg")),
+        Row("-3 dB bandwidth (MHz)", "code 3 lowest, code 0 highest", ("bandwidth",), 1,
             both("ac", "bandwidth_mhz", 4)),
-        Row("High-pass corner, normal mode (kHz)", "every code", "at most 30 (stretch)", 1,
+        Row("High-pass corner, normal mode (kHz)", "every code", ("highpass",), 1,
             both("ac", "highpass_khz", 4)),
-        Row("High-pass peak (dB)", "every code, largest gain below 1 MHz over the 1 MHz gain", "at most 0.5", 2,
+        Row("High-pass peak (dB)", "every code, largest gain below 1 MHz over the 1 MHz gain", ("highpass_peak",), 2,
             both("ac", "peak_db", 4)),
-        Row("In-band flatness (dB)", "every code, 312.5 kHz to 8.125 MHz", "at most 1.0", 3,
+        Row("In-band flatness (dB)", "every code, 312.5 kHz to 8.125 MHz", ("flatness",), 3,
             both("ac", "flatness_db", 4)),
-        Row("Input-referred noise (uVrms)", "code 3, 100 kHz to 10 MHz, source excluded", "at most 45 (stretch 35)", 1,
+        Row("Input-referred noise (uVrms)", "code 3, 100 kHz to 10 MHz, source excluded", ("noise", "noise_stretch"), 1,
             both("noise", "input_noise_uv", 1)),
-        Row("HD3 (dBc)", "code 3, 1 MHz, 0.8 Vpp differential out", "at most -50", 1,
+        Row("HD3 (dBc)", "code 3, 1 MHz, 0.8 Vpp differential out", ("hd3",), 1,
             both("hd3", "hd3_dbc", 1)),
-        Row("Output offset, mean and 3 sigma (mV)", "{samples} samples, worst code", "within 15", 2,
+        Row("Output offset, mean and 3 sigma (mV)", "{samples} samples, worst code", ("offset_code0",), 2,
             [("extracted", Figure("mismatch", "offset", f"offset_code{code}_mv", 1, sampled=True))
              for code in range(4)], statistic="3sigma", minimum=False),
         Row("Settle error 2 us after a code change (mV)", "20 mV DC in, code 0 to 3 and back, {samples} samples",
-            "at most 2", 2, [("extracted", Figure("mismatch", "settle", "settle_error_mv", 2, sampled=True))],
+            ("settle",), 2, [("extracted", Figure("mismatch", "settle", "settle_error_mv", 2, sampled=True))],
             statistic="worst", minimum=False),
-        Row("Supply current (mA)", "code 3", "at most 2.4 at tt", 3, both("supply", "supply_ma", 1)),
-        Row("Gain error with the controller (dB)", "50 mVpp, 1 MHz, codes 0 to 3", "at most 0.5", 3,
+        Row("Supply current (mA)", "code 3", ("supply_current",), 3, both("supply", "supply_ma", 1)),
+        Row("Gain error with the controller (dB)", "50 mVpp, 1 MHz, codes 0 to 3", ("function",), 3,
             extracted("function", "gain_error_db", 1)),
-        Row("Differential phase margin (deg)", "every code, both modes", "at least 45", 1,
+        Row("Differential phase margin (deg)", "every code, both modes", ("stability_differential",), 1,
             both("stability", "dm_phase_margin_deg", 8)),
-        Row("Common-mode phase margin (deg)", "every code, both modes", "at least 45", 1,
+        Row("Common-mode phase margin (deg)", "every code, both modes", ("stability_common_mode",), 1,
             both("stability", "cm_phase_margin_deg", 8)),
-        Row("Start-up from 0 V (us)", "from vdd at 90 %", "at most 20", 2, extracted("startup", "startup_us", 1)),
-        Row("Recovery by a 1 us reset (us)", "code 3, after a 0 to 0.6 V input common-mode step", "at most 20", 2,
+        Row("Start-up from 0 V (us)", "from vdd at 90 %, enable high and enable raised after reset", ("startup",), 2,
+            extracted("startup", "startup_us", 1) + extracted("startup_enable", "startup_us", 1)),
+        Row("Recovery by a 1 us reset (us)", "code 3, after a 0 to 0.6 V input common-mode step", ("recovery",), 2,
             extracted("recovery", "recovery_us", 1)),
         Row("Gain change after an input common-mode step (dB)",
-            "code 3, 1 MHz, 10 us after a step of +0.15 and -0.15 V", "within 0.5", 3,
+            "code 3, 1 MHz, 10 us after a step of +0.15 and -0.15 V", ("cm_step",), 3,
             extracted("cm_step", "gain_change_db", 2)),
-        Row("Supply current in power-down (uA)", "vdd and vcm source together, 10 us after pd rises",
-            "at most 1 at tt, 10 at every corner", 4, [("extracted", Figure("powerdown", "powerdown", "pd_current_ua", 1))]),
-        Row("Wake-up time (us)", "code 3, from enable rising", "at most 8", 2,
-            [("extracted", Figure("powerdown", "powerdown", "wakeup_us", 1))]),
-        Row("Gain after wake-up (dB)", "code 3, 1 MHz, 2 us after the hold, against the steady gain", "within 0.5", 4,
-            [("extracted", Figure("powerdown", "powerdown", "wakeup_gain_db", 1))]),
+        Row("Supply current in power-down (uA)", "vdd and what the vcm source delivers, 10 us after pd rises",
+            ("pd_current_typical", "pd_current"), 4, powerdown("pd_current_ua")),
+        Row("Current sunk by vcm in power-down (uA)", "10 us after pd rises, already drawn from vdd", (), 4,
+            powerdown("vcm_sink_ua")),
+        Row("Settling after pd falls (us)", "code 3, inside the wake-up hold", ("pd_settle",), 2,
+            powerdown("settle_us")),
+        Row("Settling after pd falls, input step (us)", "code 3, +0.15 V input common mode as enable rises",
+            ("pd_step_settle",), 2, powerdown("step_settle_us")),
+        Row("Wake-up time (us)", "code 3, from enable rising", ("wakeup",), 2, powerdown("wakeup_us")),
+        Row("Gain after wake-up (dB)", "code 3, 1 MHz, 2 us after the hold, against the steady gain", ("wakeup_gain",),
+            4, powerdown("wakeup_gain_db")),
     ]
     return rows
 
@@ -245,9 +336,12 @@ def cell(text, first=False):
     return f"{mark} {text}".rstrip()
 
 
-def render(runs, rows):
-    names = ", ".join(str(runs.folders[run].relative_to(ROOT)) if runs.folders[run].is_relative_to(ROOT)
-                      else str(runs.folders[run]) for run in RUNS)
+def shown(folder):
+    return str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
+
+
+def render(runs, rows, limits):
+    names = ", ".join(shown(runs.folders[run]) for run in RUNS)
     out = [
         f".. Generated by doc/characteristics.py from the runs of make datasheet in {names}.",
         "   Do not edit by hand: rerun make datasheet, or python3 doc/characteristics.py on its runs.",
@@ -264,21 +358,12 @@ def render(runs, rows):
         for index, (source, low, typical, high) in enumerate(lines):
             if index == 0:
                 head = [row.parameter, conditions]
-                limit = row.limit
+                limit = limits.texts(*row.specs)
             else:
                 head, limit = ["", ""], ""
             texts = head + [source, low, typical, high, limit]
             out += [cell(text, number == 0) for number, text in enumerate(texts)]
     return "\n".join(out) + "\n"
-
-
-def model_extras(runs):
-    extras = set()
-    for name, *_ in MODEL_EXTRAS:
-        for corner in CORNERS:
-            if printed(runs.bench_folders("model", "model", corner, False)[0], name):
-                extras.add(name)
-    return extras
 
 
 # the model's parameters as the model bench measured them, one column a corner
@@ -303,8 +388,7 @@ MODEL_PARAMETERS = [
 
 
 def render_model(runs):
-    folder = runs.folders["model"]
-    name = str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
+    name = shown(runs.folders["model"])
     out = [
         f".. Generated by doc/characteristics.py from the model run of make datasheet in {name}.",
         "   Do not edit by hand: rerun make datasheet, or python3 doc/characteristics.py on its runs.",
@@ -324,24 +408,147 @@ def render_model(runs):
     return "\n".join(out) + "\n"
 
 
+# conditions of use that the datasheet gives at each corner, one column a corner
+CORNER_FIGURES = [
+    ("ibias pin voltage at 20 uA (V)", Figure("extracted", "supply", "ibias_pin_v", 1), 3),
+    ("Current from vdd and vcm in power-down (uA)", Figure("powerdown", "powerdown", "pd_current_ua", 1), 4),
+    ("Current sunk by vcm in power-down (uA)", Figure("powerdown", "powerdown", "vcm_sink_ua", 1), 4),
+    ("Wake-up hold, pd falling to fast falling (us)", Figure("powerdown", "powerdown", "hold_us", 1), 3),
+    ("Settling after pd falls (us)", Figure("powerdown", "powerdown", "settle_us", 1), 3),
+    ("Settling after pd falls, +0.15 V input step (us)", Figure("powerdown", "powerdown", "step_settle_us", 1), 3),
+    ("Wake-up from enable rising (us)", Figure("powerdown", "powerdown", "wakeup_us", 1), 3),
+]
+
+
+def render_corners(runs):
+    names = ", ".join(dict.fromkeys(shown(runs.folders[figure.run]) for _, figure, _ in CORNER_FIGURES))
+    out = [
+        f".. Generated by doc/characteristics.py from the runs of make datasheet in {names}.",
+        "   Do not edit by hand: rerun make datasheet, or python3 doc/characteristics.py on its runs.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 36 16 16 16 16",
+        "",
+    ]
+    out += [cell(text, index == 0) for index, text in enumerate(["Quantity"] + CORNERS)]
+    for quantity, figure, digits in CORNER_FIGURES:
+        texts = [quantity] + [f"{runs.values(figure, corner)[0][0]:.{digits}f}" for corner in CORNERS]
+        out += [cell(text, index == 0) for index, text in enumerate(texts)]
+    return "\n".join(out) + "\n"
+
+
+def read_values(folder):
+    """signoff's spec/values.csv of a run: {row: [(value, corner)]}."""
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise RunError(f"{path}: missing")
+    found = {}
+    with open(path, newline="") as stream:
+        table = csv.DictReader(stream)
+        if table.fieldnames is None or not {"row", "where", "value"} <= set(table.fieldnames):
+            raise RunError(f"{path}: no row, where and value columns")
+        for number, line in enumerate(table, 2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise RunError(f"{path}:{number}: garbled value {line['value']!r}") from None
+            if not math.isfinite(value) or not line["where"]:
+                raise RunError(f"{path}:{number}: garbled line")
+            corner = line["where"].replace(",", " ").split()[0]
+            found.setdefault(line["row"], []).append((value, corner))
+    return found
+
+
+def run_of(row):
+    bench = row["figure"].split(".", 1)[0]
+    return BENCH_RUNS.get(bench, "extracted")
+
+
+def result_lines(runs, limits):
+    """(row, limit, worst, corner, margin, status, source) for every row of the configuration."""
+    tables, lines = {}, []
+    for name, row in limits.rows.items():
+        run = run_of(row)
+        if run not in tables:
+            tables[run] = read_values(runs.folder(run))
+        found = tables[run].get(name)
+        if not found:
+            raise RunError(f"{shown(runs.folders[run])}: no figure of row {name}")
+        wanted = row.get("corners", limits.corners)
+        values = [(value, corner) for value, corner in found if corner in wanted]
+        missing = [corner for corner in wanted if corner not in {corner for _, corner in values}]
+        if missing:
+            raise RunError(f"{shown(runs.folders[run])}: row {name} has no figure at {', '.join(missing)}")
+        value, corner = min(values, key=lambda pair: limits.margin(name, pair[0]))
+        margin = limits.margin(name, value)
+        status = "met" if margin >= 0 else "unmet"
+        source = FLOW_SOURCE if row["figure"].startswith("flow.") else SOURCES[run]
+        kind = "stretch" if row.get("stretch") else "specification" if name in limits.locked else "project"
+        lines.append((name, kind, row.get("about", ""), limits.text(name), f"{value:.4g}",
+                      corner, f"{margin:.3g}", status, source, row.get("unit", "")))
+    return lines
+
+
+def render_readme(runs, limits, commit):
+    out = [
+        "<!-- results: generated by doc/characteristics.py from the runs of make datasheet; do not edit by hand -->",
+        "",
+        f"Every row of the specification and of the project, judged on the runs of `make datasheet` on commit "
+        f"{commit} ({', '.join(shown(runs.folders[run]) for run in RUNS)}). Worst is the figure with the least "
+        "margin over the row's corners, and the margin is its distance from the limit, in the row's unit.",
+        "",
+        "| Row | Kind | Limit | Worst | Unit | Corner | Margin | Status | Source |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, kind, about, limit, worst, corner, margin, status, source, unit in result_lines(runs, limits):
+        cells = [f"{name}: {about}" if about else name, kind, limit, worst, unit, corner, margin, status, source]
+        out.append("| " + " | ".join(text.replace("|", "\\|") for text in cells) + " |")
+    out += ["", "<!-- end of results -->"]
+    return "\n".join(out)
+
+
+def replace_results(readme, table):
+    text = readme.read_text()
+    begin, end = "<!-- results:", "<!-- end of results -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise RunError(f"{readme}: no single results block to replace")
+    head, rest = text.split(begin, 1)
+    return head + table + rest.split(end, 1)[1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     for run, folder in RUNS.items():
         parser.add_argument(f"--{run}", type=Path, default=ROOT / folder, help=f"run folder (default {folder})")
+    parser.add_argument("--config", type=Path, default=ROOT / CONFIG)
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "characteristics.rst")
     parser.add_argument("--model-output", type=Path, default=ROOT / "doc" / "model_parameters.rst")
+    parser.add_argument("--corners-output", type=Path, default=ROOT / "doc" / "corners.rst")
+    parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
+    parser.add_argument("--commit", type=Path, default=ROOT / "build" / "datasheet.commit",
+                        help="the file in which make datasheet wrote the commit that its runs simulated")
     arguments = parser.parse_args(argv)
 
     runs = Runs({run: getattr(arguments, run).resolve() for run in RUNS})
     try:
-        text = render(runs, table_rows(model_extras(runs)))
-        model_text = render_model(runs)
+        limits = Limits(arguments.config)
+        commit_file = arguments.commit
+        if not commit_file.is_file() or not commit_file.read_text().strip():
+            raise RunError(f"{commit_file}: missing, so the runs' commit is unknown")
+        outputs = {
+            arguments.output: render(runs, table_rows(), limits),
+            arguments.model_output: render_model(runs),
+            arguments.corners_output: render_corners(runs),
+            arguments.readme: replace_results(arguments.readme,
+                                              render_readme(runs, limits, commit_file.read_text().strip())),
+        }
     except RunError as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1
-    arguments.output.write_text(text)
-    arguments.model_output.write_text(model_text)
-    print(f"wrote {arguments.output} and {arguments.model_output}")
+    for path, text in outputs.items():
+        path.write_text(text)
+    print("wrote " + ", ".join(str(path) for path in outputs))
     return 0
 
 

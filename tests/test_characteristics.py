@@ -1,3 +1,4 @@
+import csv
 import shutil
 import subprocess
 import sys
@@ -7,14 +8,85 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "characteristics"
-RUNS = ["extracted", "schematic", "model", "mismatch", "powerdown"]
+RUNS = ["extracted", "schematic", "model", "mismatch", "powerdown", "logic"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+README = """# Ladrix
+
+What the IP is, and its block diagram.
+
+## Results
+
+<!-- results: old table -->
+| old | table |
+<!-- end of results -->
+
+## Layout of the repository
+"""
+
+sys.path.insert(0, str(ROOT / "doc"))
+from characteristics import BENCH_RUNS, Limits  # noqa: E402
 
 
-def generate(runs, output):
+def generate(runs, output, config=ROOT / "signoff" / "ladrix.toml"):
     arguments = [f"--{run}={runs / run}" for run in RUNS]
-    arguments += [f"--output={output}", f"--model-output={output.with_name('model_parameters.rst')}"]
+    arguments += [f"--output={output}", f"--model-output={output.with_name('model_parameters.rst')}",
+                  f"--corners-output={output.with_name('corners.rst')}", f"--readme={runs / 'README.md'}",
+                  f"--commit={runs / 'commit'}", f"--config={config}"]
     return subprocess.run([sys.executable, str(ROOT / "doc" / "characteristics.py"), *arguments],
                           capture_output=True, text=True)
+
+
+def passing(row):
+    """A value that meets the row, a quarter of the way into its range or a tenth inside its one limit."""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return low + (high - low) / 4
+    if high is not None:
+        return high - abs(high) / 10 if high else -1.0
+    return low + abs(low) / 10 if low else 1.0
+
+
+def write_values(runs, changes=None, dropped=()):
+    """spec/values.csv of every run, as signoff writes it, from the channel's own configuration.
+
+    Every row gets a passing value at each of its corners, or at all four corners where it names tt
+    alone, unless changes gives its values as [(value, where)].
+    """
+    limits = Limits(ROOT / "signoff" / "ladrix.toml")
+    tables = {}
+    for name, row in limits.rows.items():
+        if name in dropped:
+            continue
+        run = BENCH_RUNS.get(row["figure"].split(".")[0], "extracted")
+        if changes and name in changes:
+            values = changes[name]
+        else:
+            values = [(passing(row), corner) for corner in row.get("corners", CORNERS)]
+            if row.get("corners") == ["tt"] and run == "extracted":
+                values += [(passing(row), corner) for corner in CORNERS[1:]]
+        tables.setdefault(run, []).extend([name, where, value, row.get("unit", ""), "schematic"]
+                                          for value, where in values)
+    for run in RUNS:
+        path = runs / run / "spec" / "values.csv"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(path, "w", newline="") as stream:
+            table = csv.writer(stream)
+            table.writerow(["row", "where", "value", "unit", "netlist"])
+            table.writerows(tables.get(run, []))
+
+
+def results(runs):
+    """The README's results table as row -> (kind, limit, worst, unit, corner, margin, status)."""
+    text = (runs / "README.md").read_text()
+    assert text.count("<!-- results:") == 1 and text.count("<!-- end of results -->") == 1
+    assert "| old | table |" not in text
+    assert text.startswith("# Ladrix\n\nWhat the IP is") and text.endswith("## Layout of the repository\n")
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("| Row") and not line.startswith("|---"):
+            cells = [cell.strip() for cell in line.strip("|").split(" | ")]
+            found[cells[0].split(":", 1)[0]] = tuple(cells[1:8])
+    return found
 
 
 def table(text):
@@ -37,6 +109,9 @@ def table(text):
 def runs(tmp_path):
     copy = tmp_path / "runs"
     shutil.copytree(CASES, copy)
+    write_values(copy)
+    (copy / "README.md").write_text(README)
+    (copy / "commit").write_text("abc1234\n")
     return copy
 
 
@@ -94,7 +169,102 @@ def test_known_runs(runs, tmp_path):
 
     assert rows[("Model gain error (dB)", "model")][1:4] == ("0.015", "0.015 to 0.033", "0.044")
     assert rows[("Model phase error (deg)", "model")][1:4] == ("0.10", "0.25 to 1.25", "2.00")
-    assert ("Model bandwidth error (%)", "model") not in rows
+    assert rows[("Model bandwidth error (%)", "model")][1:4] == ("0.50", "1.50 to 4.80", "4.80")
+
+    # limits as the configuration gives them
+    assert rows[("Gain step between adjacent codes (dB)", "extracted")][4] == "5.77 to 6.27"
+    assert rows[("Model phase error (deg)", "model")][4] == "at most 2"
+    assert rows[("Input-referred noise (uVrms)", "extracted")][4] == "at most 45, at most 35 (stretch)"
+    assert rows[("Supply current (mA)", "extracted")][4] == "at most 2.4 at tt"
+    assert rows[("Wake-up time (us)", "extracted")][4] == "at most 8"
+    assert rows[("Gain, code 0 (dB)", "model")][4] == ""
+    assert rows[("Start-up from 0 V (us)", "extracted")][1:4] == ("0.72", "0.75 to 1.95", "2.61")
+
+
+def test_corner_table(runs, tmp_path):
+    assert generate(runs, tmp_path / "characteristics.rst").returncode == 0
+    text = (tmp_path / "corners.rst").read_text()
+    assert text.startswith(".. Generated by doc/characteristics.py")
+    assert "   * - ibias pin voltage at 20 uA (V)\n     - 0.571\n     - 0.598\n     - 0.532\n     - 0.488\n" in text
+    assert "   * - Current sunk by vcm in power-down (uA)\n     - 0.0020\n     - 0.0000\n     - 0.3500\n     - 1.0700\n" in text
+
+
+def test_readme_results(runs, tmp_path):
+    # the worst is the least margin, whichever order the corners come in
+    noise = [(30.0, "tt"), (40.0, "slow_cold"), (35.0, "slow_hot"), (20.0, "fast_hot")]
+    changes = {"noise": noise, "noise_stretch": noise,
+               "bandwidth": [(11.5, "tt"), (16.0, "slow_cold"), (10.4, "slow_hot"), (30.0, "fast_hot")],
+               "wakeup_gain": [(0.3, "tt"), (-0.4, "slow_cold"), (0.1, "slow_hot"), (0.0, "fast_hot")],
+               "supply_current": [(1.1, "tt"), (3.0, "fast_hot"), (1.2, "slow_cold"), (1.0, "slow_hot")],
+               "highpass": [(13.5, "tt"), (35.0, "fast_hot"), (10.0, "slow_cold"), (20.0, "slow_hot")],
+               "offset_code2": [(4.5, "tt, 3sigma of 30 samples"), (-6.0, "slow_cold, 3sigma of 30 samples"),
+                                (3.0, "slow_hot, 3sigma of 30 samples"), (5.0, "fast_hot, 3sigma of 30 samples")],
+               "settle": [(0.5, "tt sample 3"), (0.9, "slow_cold sample 7"), (1.2, "fast_hot sample 1"),
+                          (0.2, "slow_hot sample 2")]}
+    for reverse in (False, True):
+        write_values(runs, {name: values[::-1] if reverse else values for name, values in changes.items()})
+        done = generate(runs, tmp_path / "characteristics.rst")
+        assert done.returncode == 0, done.stderr
+        found = results(runs)
+        assert found["noise"][:6] == ("specification", "at most 45", "40", "uVrms", "slow_cold", "5")
+        assert found["noise_stretch"][:7] == ("stretch", "at most 35 (stretch)", "40", "uVrms", "slow_cold", "-5",
+                                             "unmet")
+        assert found["bandwidth"][1:6] == ("at least 10", "10.4", "MHz", "slow_hot", "0.4")
+        assert found["wakeup_gain"][:7] == ("project", "within 0.5", "-0.4", "dB", "slow_cold", "0.1", "met")
+        assert found["supply_current"][1:7] == ("at most 2.4 at tt", "1.1", "mA", "tt", "1.3", "met")
+        assert found["highpass"][2:7] == ("35", "kHz", "fast_hot", "-5", "unmet")
+        assert found["offset_code2"][1:6] == ("within 15", "-6", "mV", "slow_cold", "9")
+        assert found["settle"][2:6] == ("1.2", "mV", "fast_hot", "0.8")
+    assert "commit abc1234" in (runs / "README.md").read_text()
+    assert len(found) == len(Limits(ROOT / "signoff" / "ladrix.toml").rows)
+
+
+def test_limits_come_from_the_configuration(runs, tmp_path):
+    config = tmp_path / "ladrix.toml"
+    text = (ROOT / "signoff" / "ladrix.toml").read_text()
+    old = 'name = "flatness"\nfigure = "ac.flatness_db"\nmax = 1.0'
+    assert old in text
+    config.write_text(text.replace(old, old.replace("max = 1.0", "max = 0.9")))
+    done = generate(runs, tmp_path / "characteristics.rst", config)
+    assert done.returncode == 0, done.stderr
+    assert results(runs)["flatness"][1] == "at most 0.9"
+    assert table((tmp_path / "characteristics.rst").read_text())[("In-band flatness (dB)", "extracted")][4] == "at most 0.9"
+
+
+def test_readme_row_missing_fails(runs, tmp_path):
+    write_values(runs, dropped=("hd3",))
+    fails(runs, tmp_path, "no figure of row hd3")
+
+
+def test_readme_corner_missing_fails(runs, tmp_path):
+    write_values(runs, {"wakeup": [(5.0, "tt"), (5.0, "slow_cold"), (5.0, "fast_hot")]})
+    fails(runs, tmp_path, "row wakeup has no figure at slow_hot")
+
+
+def test_readme_tt_row_missing_at_tt_fails(runs, tmp_path):
+    write_values(runs, {"supply_current": [(1.0, corner) for corner in CORNERS[1:]]})
+    fails(runs, tmp_path, "row supply_current has no figure at tt")
+
+
+def test_readme_garbled_value_fails(runs, tmp_path):
+    write_values(runs, {"hd3": [("-70 dBc", corner) for corner in CORNERS]})
+    fails(runs, tmp_path, "garbled value")
+
+
+def test_readme_values_missing_fails(runs, tmp_path):
+    (runs / "logic" / "spec" / "values.csv").unlink()
+    fails(runs, tmp_path, "values.csv: missing")
+
+
+def test_readme_without_results_block_fails(runs, tmp_path):
+    (runs / "README.md").write_text(README.replace("<!-- end of results -->\n", ""))
+    fails(runs, tmp_path, "no single results block")
+    assert "| old | table |" in (runs / "README.md").read_text()
+
+
+def test_unknown_commit_fails(runs, tmp_path):
+    (runs / "commit").unlink()
+    fails(runs, tmp_path, "commit is unknown")
 
 
 def test_model_parameters(runs, tmp_path):
@@ -112,14 +282,12 @@ def test_model_parameter_missing_fails(runs, tmp_path):
     fails(runs, tmp_path, "cf_ff was not printed")
 
 
-def test_model_figures_that_were_not_printed_have_no_row(runs, tmp_path):
-    for corner in ["tt", "slow_cold", "slow_hot", "fast_hot"]:
+def test_model_figure_missing_at_every_corner_fails(runs, tmp_path):
+    for corner in CORNERS:
         path = log(runs, "model", "model", corner, "command.log")
         path.write_text("\n".join(line for line in path.read_text().splitlines()
                                   if not line.startswith("model_phase_error_deg")) + "\n")
-    output = tmp_path / "characteristics.rst"
-    assert generate(runs, output).returncode == 0
-    assert ("Model phase error (deg)", "model") not in table(output.read_text())
+    fails(runs, tmp_path, "model_phase_error_deg was not printed")
 
 
 def test_model_figure_missing_at_one_corner_fails(runs, tmp_path):
