@@ -1,11 +1,9 @@
 `timescale 1ns / 1ps
 
 module vga_channel_model #(
-    // Defaults are the model bench's at tt, but for an ideal Rf, ideal switches
-    // and an input driven from no resistance, which the model bench sets too.
+    // defaults are typical, with an ideal Rf, ideal switches and no source resistance
 
-    // array, one side; CF is all that couples the summing node to the output
-    // besides Rf
+    // array, one side; CF is every coupling from the summing node to the output but Rf's
     parameter real C1A = 0.502e-12,
     parameter real C1B = 0.502e-12,
     parameter real C2 = 1.003e-12,
@@ -13,22 +11,22 @@ module vga_channel_model #(
     parameter real CF = 0.502e-12,
     parameter real CP = 1.909e-12,
 
-    // input node, every unit and its wiring, behind the source's resistance
+    // input node behind the source
     parameter real C_INPUT = 4.087e-12,
     parameter real R_SOURCE = 0.0,
 
-    // a unit's connect and park switches, on
+    // one unit's switches, on
     parameter real R_CONNECT = 0.0,
     parameter real R_PARK = 0.0,
 
-    // ota with its channel load, F_UNITY as A0 times the first pole
+    // ota in its channel load; F_UNITY is A0 times the first pole, not the open loop's crossover
     parameter real A0 = 1071.0,
     parameter real F_UNITY = 339e6,
     parameter real F_P2 = 157e6,
 
-    // feedback, one side: Rf in RF_PIECES pieces, with half of each piece's
-    // share of RF_BODY at either end of it, and C_TAP from its node RF_TAP,
-    // counted from the summing-node end, to the output
+    // feedback, one side: Rf as RF_PIECES pieces with RF_BODY spread over the
+    // inner nodes, and C_TAP from node RF_TAP (counted from the summing node) to
+    // the output. The two end halves belong to CP and to the output.
     parameter real RF = 22e6,
     parameter real RF_BODY = 0.0,
     parameter int  RF_PIECES = 8,
@@ -36,7 +34,7 @@ module vga_channel_model #(
     parameter int  RF_TAP = 2,
     parameter real RFAST = 200e3,
 
-    // output offset and common-mode error at dc
+    // dc output offset and common-mode error
     parameter real OFFSET = 0.0,
     parameter real CM_ERROR = 0.0,
 
@@ -58,10 +56,9 @@ module vga_channel_model #(
     localparam real STEP = STEP_NS * 1e-9;
     localparam int  NODES = RF_BODY > 0.0 ? RF_PIECES - 1 : 0;
 
-    // All voltages below are differential. The summing node fed from inp
-    // returns its feedback from outn, so the half circuit's output is the
-    // negative of the channel's. The summing nodes rest at the OTA's offset,
-    // which at dc reaches the output unamplified through Rf.
+    // Voltages are differential, and the half circuit's output is the negative
+    // of the channel's, because sum_p returns its feedback from outn. The
+    // summing nodes rest at the ota's offset, which Rf passes at unity gain.
     localparam real VSUM = -OFFSET;
 
     real vin;
@@ -71,8 +68,7 @@ module vga_channel_model #(
     real ideal;
     real vout;
 
-    // rf's nodes, numbered from the summing-node end, and its two ends when the
-    // inner ones last moved
+    // rf's nodes from the summing-node end, and both ends at the last move
     real rf_node [0:RF_PIECES];
     real rf_sum;
     real rf_out;
@@ -104,7 +100,7 @@ module vga_channel_model #(
         return 1 + (enables[0] ? 1 : 0) + (enables[1] ? 2 : 0) + (enables[2] ? 4 : 0);
     endfunction
 
-    // charge on the summing node when Rf has carried it to rest
+    // summing-node charge with Rf at rest
     function automatic real rest_charge(input real capacitance, input real input_voltage);
         return capacitance * (VSUM - input_voltage) + CP * VSUM;
     endfunction
@@ -134,13 +130,11 @@ module vga_channel_model #(
         for (int i = 0; i <= ORDER; i++) poly[result][i] = term[i];
     endtask
 
-    // The connected segments (Cc behind the connect switches), the parked ones
-    // (Cpk behind the park switches to vcm) and the input's own capacitance
-    // Cpar all hang on the input node, which the source drives through R. With
-    // the ota A = A0 / P, P = (1 + s/wa)(1 + s/wp2), and Q = (CP + CF) P + CF A0,
-    // the channel's gain is A0 Cc Dp / ((Dp (1 + s R Cpar) + s R Cpk)(Cc P + Q Dc)
-    // + s R Cc Q Dp), with Dc = 1 + s Rc Cc and Dp = 1 + s Rp Cpk. The low-pass
-    // is that gain over Cc / CF, which the charge on the summing node gives.
+    // closed-loop gain with connected Cc, parked Cpk and the input's own Cpar on
+    // the input node, and the ota A0 / P:
+    //   A0 Cc Dp / ((Dp (1 + s R Cpar) + s R Cpk)(Cc P + Q Dc) + s R Cc Q Dp)
+    //   P = (1 + s/wa)(1 + s/wp2), Q = (CP + CF) P + CF A0, Dc = 1 + s Rc Cc, Dp = 1 + s Rp Cpk
+    // The low-pass is this gain over Cc / CF, which the charge balance supplies.
     task automatic set_lowpass(input logic [2:0] enables);
         real linked, parked, wa, wp2, k;
         int  units, order;
@@ -168,7 +162,7 @@ module vga_channel_model #(
         for (int i = 0; i < ORDER; i++) poly[DENOMINATOR][i + 1] += R_SOURCE * linked * poly[PRODUCT][i];
         for (int i = 0; i <= ORDER; i++) poly[NUMERATOR][i] = A0 * CF * poly[PARKED][i];
 
-        // s = k (1 - 1/z) / (1 + 1/z), to the highest power that is there
+        // bilinear, s = k (1 - 1/z) / (1 + 1/z), to the highest power present
         order = 0;
         for (int i = 1; i <= ORDER; i++) if (poly[DENOMINATOR][i] != 0.0) order = i;
         k = 2.0 / STEP;
@@ -185,15 +179,19 @@ module vga_channel_model #(
         for (int i = ORDER; i >= 0; i--) a[i] = a[i] / a[0];
     endtask
 
+    // unrolled, because the loop took most of the model's time in Icarus
     function automatic real lowpass(input real x);
         real y;
         y = b[0] * x + state[1];
-        for (int i = 1; i < ORDER; i++) state[i] = b[i] * x - a[i] * y + state[i + 1];
-        state[ORDER] = b[ORDER] * x - a[ORDER] * y;
+        state[1] = b[1] * x - a[1] * y + state[2];
+        state[2] = b[2] * x - a[2] * y + state[3];
+        state[3] = b[3] * x - a[3] * y + state[4];
+        state[4] = b[4] * x - a[4] * y + state[5];
+        state[5] = b[5] * x - a[5] * y;
         return y;
     endfunction
 
-    // the filter's state at rest with input x and output y
+    // filter at rest, input x and output y
     task automatic rest_lowpass(input real x, input real y);
         state[ORDER] = b[ORDER] * x - a[ORDER] * y;
         for (int i = ORDER - 1; i >= 1; i--) state[i] = b[i] * x - a[i] * y + state[i + 1];
@@ -210,8 +208,7 @@ module vga_channel_model #(
         return denominator / numerator;
     endfunction
 
-    // current that Rfast, while fast is high, and an Rf without body bring to
-    // the summing node; an Rf with body brings its charge as its nodes move
+    // Rfast and a bodiless Rf; an Rf with body brings its charge as its nodes move
     function automatic real feedback_current(input real sum_voltage, input real out_voltage);
         real current;
         current = (fast === 1'b1) ? (out_voltage - sum_voltage) / RFAST : 0.0;
@@ -221,17 +218,8 @@ module vga_channel_model #(
         return current;
     endfunction
 
-    // Each inner node carries its share RF_BODY / RF_PIECES, and the tap node
-    // C_TAP to the output as well, and moves by the currents of the two pieces
-    // beside it. Over an interval h, with G the conductance of a piece and
-    // primes for the values at its end, the trapezoidal rule gives
-    //   c_i (v_i' - v_i) = h G / 2 (v_i-1' - 2 v_i' + v_i+1' + v_i-1 - 2 v_i + v_i+1)
-    //                      + C_TAP (vout' - vout) at the tap,
-    // which is solved down the ladder and back. The first piece brings the
-    // summing node h G / 2 (v_1' - v_0' + v_1 - v_0) by the same rule. The nodes
-    // move once every rf_steps steps, a hundredth of a piece's own time
-    // constant, because they cost most of the model's time when they move at
-    // every step.
+    // Rf's inner nodes by the trapezoidal rule over the interval, solved down the
+    // ladder and back, and the charge that the first piece brought the summing node
     task automatic move_rf_nodes(input real interval, output real sum_charge);
         real half, capacitance, sum_step;
         real diagonal [0:RF_PIECES];
@@ -262,7 +250,7 @@ module vga_channel_model #(
 
     assign enabled = {en4 === 1'b1, en2 === 1'b1, en1 === 1'b1};
 
-    initial begin
+    initial begin : run
         if (RF_PIECES < 1)
             $fatal(1, "vga_channel_model: rf needs at least one piece");
         if (C_TAP < 0.0 || (C_TAP > 0.0 && (NODES == 0 || RF_TAP < 1 || RF_TAP >= RF_PIECES)))
@@ -271,7 +259,8 @@ module vga_channel_model #(
         if (NODES > 0) begin
             rf_steps = $rtoi(0.01 * (RF / RF_PIECES) * (RF_BODY / RF_PIECES) / STEP);
             if (rf_steps < 1) rf_steps = 1;
-            // the trapezoidal rule rings on rf's nodes at steps near a piece's own time constant
+            // The nodes move every hundredth of a piece's time constant, because moving
+            // them every step is slow, and the trapezoidal rule rings near it.
             if (STEP > 0.1 * (RF / RF_PIECES) * (RF_BODY / RF_PIECES))
                 $fatal(1, "vga_channel_model: a step of %g ns is too long for rf's pieces", STEP_NS);
         end
@@ -284,8 +273,7 @@ module vga_channel_model #(
         vsum        = VSUM;
         set_lowpass(was_enabled);
 
-        // at rest no current flows in Rf, so the output stands at the summing
-        // node and the ideal output above it by the loop's dc gain
+        // at rest, output on the summing node
         vout   = VSUM;
         ideal  = VSUM * dc_gain_inverse();
         charge = rest_charge(connected, vin) - CF * (ideal - VSUM);
@@ -300,9 +288,7 @@ module vga_channel_model #(
             #(STEP_NS);
             vin = vinp - vinn;
 
-            // A segment that connects brings the charge of its top plate, held
-            // at vcm while parked. The OTA's offset across it steps the output
-            // by its capacitance over CF times the offset.
+            // code change: a connecting segment brings its top plate's charge from vcm
             if (enabled != was_enabled) begin
                 charge    += (segment_capacitance(enabled & ~was_enabled) - C1A) * (0.0 - vin);
                 charge    -= (segment_capacitance(was_enabled & ~enabled) - C1A) * (VSUM - vin);
@@ -311,17 +297,15 @@ module vga_channel_model #(
                 was_enabled = enabled;
             end
 
-            // In power-down the clamps hold both outputs on vcm, the OTA carries
-            // no offset, and the summing nodes float on their charge.
+            // power-down: the summing nodes float on their charge
             if (pd === 1'b1) begin
                 for (int i = 1; i <= ORDER; i++) state[i] = 0.0;
                 vout = 0.0;
                 vsum = (charge + connected * vin) / (connected + CF + CP);
             end else begin
-                // Ideal amplifier: the output balances the charge on the summing
-                // node. Rf's charge since its nodes last moved is taken at the rate
-                // of their last interval, because the output would otherwise lag
-                // Rf's current by an interval. The move puts in the true charge.
+                // Ideal output from the charge balance. Rf's charge since its last
+                // move is taken at the last move's rate, so that the output does not
+                // lag Rf's current by an interval.
                 vsum  = VSUM;
                 ideal = VSUM + (connected * (VSUM - vin) + CP * VSUM - charge - rf_rate * (rf_count + 1)) / CF;
 
@@ -329,7 +313,7 @@ module vga_channel_model #(
                 vout = lowpass(ideal);
             end
 
-            // Rf and Rfast carry charge between the output and the summing node
+            // feedback charge
             charge += STEP * feedback_current(vsum, vout);
             rf_count++;
             if (rf_count == rf_steps) begin
@@ -339,7 +323,7 @@ module vga_channel_model #(
                 rf_count = 0;
             end
 
-            // the clamps hold both outputs on vcm itself, whatever the loop's error
+            // outputs; the clamps hold both on vcm in power-down
             if (pd === 1'b1) begin
                 voutp = vcm;
                 voutn = vcm;
