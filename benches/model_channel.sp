@@ -1,35 +1,60 @@
-Ladrix model: transistor channel at every code in both modes
+Ladrix model: transistor channel at every code, normal and with fast held high
 .include corner.spice
-.include parts.spice
-.include operating.spice
+.include ../circuits/vga_channel.spice
 
 vsupply vdd 0 {vdd}
 
-* the ac bench's own lane, and the same lane with fast held high
-xnormal0 vdd 0 0 0 normal0p normal0n ac_lane
-xnormal1 vdd vdd 0 0 normal1p normal1n ac_lane
-xnormal2 vdd vdd vdd 0 normal2p normal2n ac_lane
-xnormal3 vdd vdd vdd vdd normal3p normal3n ac_lane
-xfast0 vdd 0 0 0 fast0p fast0n ac_lane_fast
-xfast1 vdd vdd 0 0 fast1p fast1n ac_lane_fast
-xfast2 vdd vdd vdd 0 fast2p fast2n ac_lane_fast
-xfast3 vdd vdd vdd vdd fast3p fast3n ac_lane_fast
+* the ac bench's source, load, reference and bias, with fast as a pin
+.subckt lane vdd en1 en2 en4 fast outp outn
+vsource_cm cm 0 0.6
+vsource_p sp cm dc 0 ac 0.5
+vsource_n sn cm dc 0 ac -0.5
+rsource_p sp inp 500
+rsource_n sn inn 500
+vref ref 0 0.4
+rref ref vcm 100
+ibias vdd ibias 20u
+xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast 0 vga_channel
+cload_p outp 0 1p
+cload_n outn 0 1p
+.ends
+
+xnormal0 vdd 0 0 0 0 normal0p normal0n lane
+xnormal1 vdd vdd 0 0 0 normal1p normal1n lane
+xnormal2 vdd vdd vdd 0 0 normal2p normal2n lane
+xnormal3 vdd vdd vdd vdd 0 normal3p normal3n lane
+xfast0 vdd 0 0 0 vdd fast0p fast0n lane
+xfast1 vdd vdd 0 0 vdd fast1p fast1n lane
+xfast2 vdd vdd vdd 0 vdd fast2p fast2n lane
+xfast3 vdd vdd vdd vdd vdd fast3p fast3n lane
 
 .control
 save normal0p normal0n normal1p normal1n normal2p normal2n normal3p normal3n fast0p fast0n fast1p fast1n fast2p fast2n fast3p fast3n
 ac dec 40 100 1g
-let normal0 = v(normal0p) - v(normal0n)
-let normal1 = v(normal1p) - v(normal1n)
-let normal2 = v(normal2p) - v(normal2n)
-let normal3 = v(normal3p) - v(normal3n)
-let fast0 = v(fast0p) - v(fast0n)
-let fast1 = v(fast1p) - v(fast1n)
-let fast2 = v(fast2p) - v(fast2n)
-let fast3 = v(fast3p) - v(fast3n)
-set wr_singlescale
-set wr_vecnames
-wrdata channel.txt real(normal0) imag(normal0) real(normal1) imag(normal1) real(normal2) imag(normal2) real(normal3) imag(normal3) real(fast0) imag(fast0) real(fast1) imag(fast1) real(fast2) imag(fast2) real(fast3) imag(fast3)
-let points = length(frequency)
-print points
+foreach code 0 1 2 3
+  let normal = v(normal{$code}p) - v(normal{$code}n)
+  let gain = db(normal)
+  let phase = 180 / pi * cph(normal)
+  let fast = db(v(fast{$code}p) - v(fast{$code}n))
+  meas ac gain_1mhz find gain at=1e6
+  meas ac phase_1mhz find phase at=1e6
+  let level = gain_1mhz - 3
+
+  * bandwidth and the normal corner 3 db under the 1 mhz gain, and the fast
+  * corner where the fast response rises through the same level below its peak
+  meas ac bandwidth when gain=level fall=1 from=1e6
+  meas ac highpass when gain=level rise=last to=1e6
+  meas ac peak max_at fast
+  meas ac highpass_fast when fast=level rise=last to=peak
+
+  let bandwidth_mhz = bandwidth / 1e6
+  let highpass_khz = highpass / 1e3
+  let highpass_fast_khz = highpass_fast / 1e3
+  echo channel_gain_db = $&gain_1mhz
+  echo channel_phase_deg = $&phase_1mhz
+  echo channel_bandwidth_mhz = $&bandwidth_mhz
+  echo channel_highpass_khz = $&highpass_khz
+  echo channel_highpass_fast_khz = $&highpass_fast_khz
+end
 .endc
 .end
