@@ -279,3 +279,76 @@ Wake-up check of the logic bench
 --------------------------------
 
 Once the model let the summing nodes float on their charge in power-down, the logic bench failed 54 of its wake-up checks (`bash benches/logic.sh` at commit a43606f). Its tracking still let the summing node's charge relax with Rf times Cf while pd was high, but with the loop off the resistors charge the whole capacitance on the node (the connected array, Cp and Cf), about 1 us at code 3. With that time constant two checks still failed, after 50 ns of power-down at code 3, by 0.45 mV against an allowance of 0.41 mV. For the few nanoseconds in which the model's output rises on waking, Rf and Rfast still charge the summing node as in power-down, which the tracking leaves out. The output is now judged 8 cycles after waking, when that charge has decayed to about a third, and the bench gives 0 failures in 46,862 checks.
+
+Model bench rebuilt from block decks
+------------------------------------
+
+The previous model bench cut the p side out of the channel's top level by parsing its netlist, fitted Rf's ladder and tap to the feedback block's admittances by Gauss-Newton steps, and found each corner by a secant search that reran Icarus up to eight times. What the model computed could not be read in one place, and a run took 208 s of CPU at tt. The bench now runs plain decks that instantiate the blocks from the sign-off netlist, and each parameter follows from their printed figures by one equation in benches/model.py. Rf is the drawn ladder of eight rhigh pieces with the tap capacitor on the second node, so nothing is fitted. Its body capacitance and the tap come from the feedback block driven at its summing-node end at 10 Hz, far below the line's corner, and at 100 MHz, far above a piece's own. They read 646.9 fF and 136.9 fF at tt, the values that the fit found. The transistor run includes circuits/vga_channel.spice after the netlist, so that ngspice keeps the netlist's blocks, and the script fails unless ngspice reports every schematic copy as set aside.
+
+The block decks leave out the top level's estimated wire loads (30 fF on each summing node, 5 fF on each segment lead and 10 fF on each input), which the transistor run carries. CP at tt is 1866 fF, against 1909 fF from the p side that the previous bench cut out of the top level, and C_INPUT is 4077 fF against 4087 fF.
+
+The model runs once in Icarus, in twelve lanes, one for each code in each of three sweeps. Each lane plays one period of a comb of tones that the script writes, 40 a decade rounded onto the sweep's grid, and the gain at every tone comes from a least-squares fit of all the tones with an offset and a slope over that period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Tones
+     - Grid
+     - Step
+     - Settling
+   * - passband (1 MHz gain and phase, bandwidth)
+     - 1 to 200 MHz
+     - 1 MHz
+     - 50 ps
+     - 3 us
+   * - normal-mode corner
+     - 2 kHz to 1 MHz
+     - 1 kHz
+     - 10 ns
+     - 12 Rf Cf
+   * - fast-mode corner, fast high
+     - 0.2 to 10 MHz
+     - 100 kHz
+     - 0.25 ns
+     - 10 us
+
+From seven grid steps up no two neighbouring tones lie more than 14.3 % apart, and a crossing between tones further apart fails the run. Each corner is interpolated linearly in dB against log frequency between its two tones. On a first-order corner that errs by about an eighth of the square of the spacing in natural log, 0.22 % at 14.3 %, and the project's tests find under 0.3 % on first-order and under 0.5 % on two-pole responses sampled at the sweeps' own tones, against limits of 10 %. The 1 MHz gain and phase are read at a tone, without interpolation. The normal-mode sweep also carries 1 MHz, and the run fails if its gain there is more than 0.01 dB from the passband sweep's, which it was by 0.0004 dB at most at the corners run. At tt, the same testbench with the passband sweep settled for 10 us, the fast-mode sweep at 50 ps settled for 20 us and the normal-mode sweep at 2 ns (a one-off run on the parameters of the tt run below) moved the 1 MHz gain by under 0.0001 dB, the phase by 0.006 deg, the bandwidth and the normal-mode corner by under 0.002 % and the fast-mode corner by 0.09 %.
+
+Icarus first spent about 30 us on each step of the model, most of it in the filter's loop, which is now unrolled (about 16 us a step). The normal-mode sweep moves Rf's nodes at every 10 ns step and takes the longest. A run of the bench takes 75 to 92 s of CPU at the corners run, 73 s of it in Icarus at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst of the four codes
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - model_error_db
+     - 0.021
+     - 0.018
+     - 0.024
+     - 0.3
+   * - model_phase_error_deg
+     - 0.033
+     - 0.033
+     - 0.033
+     - 2
+   * - model_bandwidth_error_pct
+     - 1.88
+     - 1.05
+     - 4.27
+     - 10
+   * - model_highpass_error_pct
+     - 0.13
+     - 0.18
+     - 0.13
+     - 10
+   * - model_highpass_fast_error_pct
+     - 2.91
+     - 3.92
+     - 2.99
+     - 10
+
+The figures come from `signoff sim signoff/ladrix.toml model --corner CORNER -j 2` at commit 0402137. slow_hot was not run. With tests/faults/fast_gate_on_pd.patch applied to a copy of the same commit, the bench at tt read 55.8 to 73.4 % for model_highpass_fast_error_pct (the transistors' fast-mode corner at 857 to 986 kHz against the model's 1486 to 1537 kHz), and every other figure as without it.
