@@ -55,6 +55,9 @@ foreach code 0 1 2 3
   echo channel_bandwidth_mhz = $&bandwidth_mhz
   echo channel_highpass_khz = $&highpass_khz
   echo channel_highpass_fast_khz = $&highpass_fast_khz
+
+  * a failed meas keeps its last value, so none may reach the next code
+  unlet gain_1mhz phase_1mhz bandwidth highpass peak highpass_fast
 end
 .endc
 .end
