@@ -24,16 +24,17 @@ PIECES = 8
 TAP = 2
 
 # Each sweep plays one period of tones at every code, 40 a decade rounded onto
-# multiples of its base frequency (1 / period). From 7 times the base up no two
-# tones lie more than SPACING apart, and linear interpolation in dB against log
-# frequency then errs by under 0.5 % on a one- or two-pole corner.
+# multiples of its base frequency (1 / period), with fast high in the fast sweep
+# only. From 7 times the base up no two tones lie more than SPACING apart, and
+# linear interpolation in dB against log frequency then errs by under 0.5 % on a
+# one- or two-pole corner.
 SPACING = 1.15
 TONE = 1e-3
 SWEEPS = {
-    # name: fast, step (s), base, lowest and highest tone (Hz), settling (s, None for LOW_SETTLING), stride
-    "band": (False, 50e-12, 1e6, 1e6, 200e6, 3e-6, 20),
-    "low": (False, 10e-9, 1e3, 2e3, 1e6, None, 20),
-    "fast": (True, 250e-12, 100e3, 200e3, 10e6, 10e-6, 40),
+    # name: step (s), base, lowest and highest tone (Hz), settling (s, None for LOW_SETTLING Rf Cf), stride
+    "band": (50e-12, 1e6, 1e6, 200e6, 3e-6, 20),
+    "low": (10e-9, 1e3, 2e3, 1e6, None, 20),
+    "fast": (250e-12, 100e3, 200e3, 10e6, 10e-6, 40),
 }
 LOW_SETTLING = 12
 STEP_AGREEMENT_DB = 0.01
@@ -152,9 +153,9 @@ def tones(base, lowest, highest):
 
 def settings(values, table=SWEEPS):
     sweeps = {}
-    for name, (fast, step, base, lowest, highest, settle, stride) in table.items():
+    for name, (step, base, lowest, highest, settle, stride) in table.items():
         settle = LOW_SETTLING * values["RF"] * values["CF"] if settle is None else settle
-        sweeps[name] = dict(fast=fast, step=step, samples=round(1 / (base * step)), settle=math.ceil(settle / step),
+        sweeps[name] = dict(step=step, samples=round(1 / (base * step)), settle=math.ceil(settle / step),
                             stride=stride, tones=tones(base, lowest, highest))
     return sweeps
 

@@ -161,7 +161,7 @@ def test_parameters_refuse_what_no_channel_gives(block, name, value):
 
 @pytest.mark.parametrize("name", list(model_bench.SWEEPS))
 def test_sweep_tones_are_close_enough_for_the_corners(name):
-    fast, step, base, lowest, highest, settle, stride = model_bench.SWEEPS[name]
+    step, base, lowest, highest, settle, stride = model_bench.SWEEPS[name]
     tones = model_bench.tones(base, lowest, highest)
     assert tones[0] == pytest.approx(lowest) and tones[-1] == pytest.approx(highest)
     assert np.allclose(tones / base, np.round(tones / base))
@@ -172,7 +172,7 @@ def test_sweep_tones_are_close_enough_for_the_corners(name):
 
 def test_the_1mhz_tone_is_in_both_normal_sweeps():
     for name in ("band", "low"):
-        assert 1e6 in model_bench.tones(*model_bench.SWEEPS[name][2:5])
+        assert 1e6 in model_bench.tones(*model_bench.SWEEPS[name][1:4])
 
 
 def write_record(path, frequencies, gains, rows=2000, period=1e-6, offset=0.02, slope=3e3, tone=1e-3):
@@ -225,14 +225,14 @@ def lowpass_db(frequency, pole1, pole2):
 
 @pytest.mark.parametrize("corner", [8.6e3, 13.6e3, 24.3e3])
 def test_rising_crossing_of_a_highpass_corner(corner):
-    tones = model_bench.tones(*model_bench.SWEEPS["low"][2:5])
+    tones = model_bench.tones(*model_bench.SWEEPS["low"][1:4])
     found = model_bench.crossing(tones, highpass_db(tones, corner), -10 * math.log10(2), True)
     assert found == pytest.approx(corner, rel=3e-3)
 
 
 @pytest.mark.parametrize("pole1, pole2", [(16e6, 300e6), (45e6, 160e6), (60e6, 60e6)])
 def test_falling_crossing_of_a_two_pole_bandwidth(pole1, pole2):
-    tones = model_bench.tones(*model_bench.SWEEPS["band"][2:5])
+    tones = model_bench.tones(*model_bench.SWEEPS["band"][1:4])
     exact = bisect(lambda f: lowpass_db(f, pole1, pole2) + 3, 1e6, 1e9)
     found = model_bench.crossing(tones, lowpass_db(tones, pole1, pole2), -3.0, False)
     assert found == pytest.approx(exact, rel=5e-3)
@@ -246,7 +246,7 @@ def test_crossing_takes_the_last_rise_and_the_first_fall():
 
 
 def test_crossing_that_never_comes_or_falls_between_distant_tones_fails():
-    tones = model_bench.tones(*model_bench.SWEEPS["band"][2:5])
+    tones = model_bench.tones(*model_bench.SWEEPS["band"][1:4])
     with pytest.raises(BenchError):
         model_bench.crossing(tones, lowpass_db(tones, 30e6, 200e6), -3.0, True)
     with pytest.raises(BenchError):
@@ -264,7 +264,7 @@ def band_gains(sweeps, gains, corners, bandwidths, fast_corners, low_shift_db=0.
 
 
 def test_model_figures_of_known_responses():
-    sweeps = {name: {"tones": model_bench.tones(*fields[2:5]), "step": fields[1]}
+    sweeps = {name: {"tones": model_bench.tones(*fields[1:4]), "step": fields[0]}
               for name, fields in model_bench.SWEEPS.items()}
     gains, corners, bandwidths = [1, 2, 4, 8], [8.6e3, 13e3, 14e3, 24e3], [45e6, 40e6, 32e6, 16e6]
     fast_corners = [1.3e6, 1.5e6, 1.6e6, 1.9e6]
@@ -296,9 +296,9 @@ PARAMETERS = {
 
 # short sweeps for the tests: tones from 1 to 30 MHz, and one-tone sweeps that finish at once
 SWEEPS = {
-    "band": (False, 50e-12, 1e6, 1e6, 30e6, 1.5e-6, 20),
-    "low": (False, 50e-12, 10e6, 10e6, 10e6, 0.0, 20),
-    "fast": (True, 50e-12, 10e6, 10e6, 10e6, 0.0, 20),
+    "band": (50e-12, 1e6, 1e6, 30e6, 1.5e-6, 20),
+    "low": (50e-12, 10e6, 10e6, 10e6, 0.0, 20),
+    "fast": (50e-12, 10e6, 10e6, 10e6, 0.0, 20),
 }
 
 
