@@ -6,6 +6,7 @@ Ladrix powerdown: supply current in power-down, wake-up and the 1 MHz gain after
 .param hold_cycles = 160
 .param enable_fall = 23.0125u
 .param enable_rise = 36.0125u
+.param step = 0.15
 .param tone_start = {enable_rise + (hold_cycles + 2) * 25n + 1.5u - 12.5n}
 
 * supplies
@@ -55,10 +56,10 @@ renable enable_source enable 1k
 xdut vdd 0 inp inn outp outn vcm ibias en1 en2 en4 fast pd vga_channel
 xcontrol supply 0 clk rst_n enable gain0 gain1 en1 en2 en4 fast pd vga_controller settle=40
 
-* step lane: a quiet input whose common mode rises 0.15 v as enable rises
+* step lane: a quiet input whose common mode rises by step as enable rises
 * It has its own vcm source and mirror output, and shares the controller, because the
 * co-simulation runs one Icarus instance a deck.
-vstep_common step_common 0 pwl(0 0.6 {enable_rise} 0.6 {enable_rise + 1n} 0.75)
+vstep_common step_common 0 pwl(0 0.6 {enable_rise} 0.6 {enable_rise + 1n} {0.6 + step})
 rstep_p step_common step_inp 500
 rstep_n step_common step_inn 500
 cstep_p step_outp 0 1p
