@@ -13,7 +13,9 @@ module vga_control (
     output logic       pd
 );
 
-    localparam logic [7:0] POWER_UP_CYCLES = 8'd255;
+    // 4.0 us at 40 MHz, after power-up and wake-up alike, from the sizing rule
+    // of the architecture's power-down section
+    localparam logic [7:0] HOLD_CYCLES = 8'd160;
 
     // reset synchroniser
     logic [1:0] reset_sync;
@@ -25,6 +27,22 @@ module vga_control (
     end
 
     assign reset_n = reset_sync[1];
+
+    // enable synchroniser
+    // enable's fall clears it without a clock, as reset does, so the clock may
+    // stop with enable low. enable itself is shifted in, so that an unknown
+    // enable reaches pd.
+    logic       power_n;
+    logic [1:0] enable_sync;
+
+    assign power_n = enable & reset_n;
+
+    always_ff @(posedge clk or negedge power_n) begin
+        if (!power_n) enable_sync <= 2'b00;
+        else          enable_sync <= {enable_sync[0], enable};
+    end
+
+    assign pd = !enable_sync[1];
 
     // code register
     // Decode and change detection both read this one register, so a code that
@@ -51,6 +69,12 @@ module vga_control (
 
     assign change = wanted != {en4, en2, en1};
 
+    // segment enables, which follow the code in power-down too
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) {en4, en2, en1} <= 3'b000;
+        else          {en4, en2, en1} <= wanted;
+    end
+
     // hold counter
     logic [7:0] count;
     logic [7:0] remaining;
@@ -62,25 +86,16 @@ module vga_control (
     assign count_next = (change && settle_cycles > remaining) ? settle_cycles : remaining;
 
     // power-down
-    // While enable is low the channel is off and the counter waits at its full
-    // count, so the first edge with enable high starts the same 255-cycle hold
-    // as a reset release. The enables keep following the code throughout.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            {en4, en2, en1} <= 3'b000;
-            count           <= POWER_UP_CYCLES;
-            fast            <= 1'b1;
-            pd              <= 1'b1;
-        end else if (!enable) begin
-            {en4, en2, en1} <= wanted;
-            count           <= POWER_UP_CYCLES;
-            fast            <= 1'b1;
-            pd              <= 1'b1;
+    // The counter waits at the full hold while pd is high, so the hold starts
+    // on the edge that lowers pd, whichever of reset and enable came last.
+    // Selects rather than branches on pd let an unknown pd reach fast.
+    always_ff @(posedge clk or negedge power_n) begin
+        if (!power_n) begin
+            count <= HOLD_CYCLES;
+            fast  <= 1'b1;
         end else begin
-            {en4, en2, en1} <= wanted;
-            count           <= count_next;
-            fast            <= count_next != 8'd0;
-            pd              <= 1'b0;
+            count <= pd ? HOLD_CYCLES : count_next;
+            fast  <= pd | (count_next != 8'd0);
         end
     end
 

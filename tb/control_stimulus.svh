@@ -1,8 +1,20 @@
-// clock, decode and stimulus shared by the controller's benches, included
-// inside a module that declares clk, gain_code, settle_cycles, enable, pd,
-// fast, TIMEOUT and a task check
+bit clock_running = 1'b1;
+int clock_edges = 0;
 
-always #(PERIOD / 2) clk = ~clk;
+// A stopped clock rests low, and it restarts with a rising edge on the same
+// grid, so the period and phase never change.
+always #(PERIOD / 2) clk = clock_running ? ~clk : 1'b0;
+
+always @(posedge clk) clock_edges++;
+
+task automatic stop_clock();
+    @(negedge clk);
+    clock_running = 1'b0;
+endtask
+
+task automatic start_clock();
+    clock_running = 1'b1;
+endtask
 
 function automatic logic [2:0] decode(input logic [1:0] code);
     case (code)
@@ -31,24 +43,22 @@ task automatic code_edges();
     repeat (CODE_EDGES) next_edge();
 endtask
 
-// enable is sampled on the clock like gain_code, so it too changes on the
-// falling edge
 task automatic set_enable(input logic on);
     @(negedge clk);
     enable = on;
 endtask
 
-// Edges from enable rising until fast falls. pd must fall on the first edge
-// and stay low, whatever the count.
+// Edges from enable rising until fast falls. pd must stay high until the
+// synchroniser's last edge and low from then on, whatever the count.
 task automatic wake_and_count(output int edges);
-    int powered;
+    int wrong;
     set_enable(1'b1);
-    edges   = 0;
-    powered = 0;
+    edges = 0;
+    wrong = 0;
     do begin
         next_edge();
         edges++;
-        if (pd === 1'b0) powered++;
+        if (pd !== (edges < SYNC_EDGES)) wrong++;
     end while (fast === 1'b1 && edges < TIMEOUT);
-    check(powered == edges, $sformatf("pd low on %0d of the %0d edges after enable rises", powered, edges));
+    check(wrong == 0, $sformatf("pd wrong on %0d of the %0d edges after enable rises", wrong, edges));
 endtask

@@ -5,7 +5,6 @@ module vga_channel_tb;
     localparam real PERIOD = 25.0;
     localparam int  SYNC_EDGES = 2;
     localparam int  CODE_EDGES = 2;
-    localparam int  POWER_UP_CYCLES = 255;
     localparam int  TIMEOUT = 1000;
 
     // model parameters
@@ -15,6 +14,7 @@ module vga_channel_tb;
     localparam real RF = 22e6;
     localparam real RFAST = 200e3;
     localparam real OFFSET = 10e-3;
+    localparam real CM_ERROR = 5e-3;
 
     // sources
     localparam real VIN = 20e-3;
@@ -31,7 +31,6 @@ module vga_channel_tb;
     localparam real TRACK_ERROR = 0.1e-3;
     localparam real TRACK_FRACTION = 0.15;
     localparam real COMMON_MODE_ERROR = 1e-6;
-    localparam real CLAMP_ERROR = 1e-12;
     localparam int  WAKE_CYCLES = 8;
 
     localparam real WATCHDOG_NS = 1e6;
@@ -58,11 +57,13 @@ module vga_channel_tb;
 
     vga_channel_model #(
         .C1A(UNIT), .C1B(UNIT), .C2(2.0 * UNIT), .C4(4.0 * UNIT), .CF(UNIT), .CP(CP),
-        .A0(A0), .RF(RF), .RFAST(RFAST), .OFFSET(OFFSET)
+        .A0(A0), .RF(RF), .RFAST(RFAST), .OFFSET(OFFSET), .CM_ERROR(CM_ERROR)
     ) model (
         .en1(en1), .en2(en2), .en4(en4), .fast(fast), .pd(pd),
         .vinp(vinp), .vinn(vinn), .vcm(vcm), .voutp(voutp), .voutn(voutn)
     );
+
+    int hold_cycles = int'(dut.HOLD_CYCLES);
 
     `include "control_stimulus.svh"
 
@@ -134,8 +135,9 @@ module vga_channel_tb;
         check(magnitude(differential() - expected) <= TRACK_ERROR + TRACK_FRACTION * remaining,
               $sformatf("%s: output %.4f mV, expected %.4f mV with %.4f mV of steps remaining",
                         what, differential() * 1e3, expected * 1e3, remaining * 1e3));
-        check(magnitude(0.5 * (voutp + voutn) - VCM) <= COMMON_MODE_ERROR,
-              $sformatf("%s: output common mode %.6f V", what, 0.5 * (voutp + voutn)));
+        check(magnitude(0.5 * (voutp + voutn) - VCM - CM_ERROR) <= COMMON_MODE_ERROR,
+              $sformatf("%s: output common mode %.6f V, expected %.6f V", what, 0.5 * (voutp + voutn),
+                        VCM + CM_ERROR));
     endtask
 
     // One process tracks the steps and judges the output when fast falls, so
@@ -183,58 +185,82 @@ module vga_channel_tb;
     end
 
     // reference controller
-    // It keeps the edge on which fast must fall: reset and power-down put it 255
-    // edges after the last edge that sees them, and each change moves it
-    // settle_cycles edges on if that is later.
+    // It counts the edges since reset and since enable were last released, and
+    // keeps the edge on which fast must fall: hold_cycles after the edge that
+    // lowers pd, and settle_cycles after a change if that is later. A fall of
+    // enable between the edge and the check raises pd and fast at once. While
+    // enable is unknown it checks nothing, until enable is driven low again.
     int         edge_count = 0;
     int         released_edges = 0;
+    int         awake_edges = 0;
     int         hold_end = 0;
     logic [1:0] code_reference = 2'd0;
     logic [2:0] enables_reference = 3'b000;
     logic       pd_reference = 1'b1;
+    bit         enable_unknown = 1'b0;
 
-    always @(negedge rst_n) released_edges = 0;
+    always @(negedge rst_n) begin
+        released_edges = 0;
+        awake_edges    = 0;
+        pd_reference   = 1'b1;
+    end
+
+    always @(negedge enable) begin
+        awake_edges  = 0;
+        pd_reference = 1'b1;
+    end
+
+    // pd and fast rise with enable's fall, edge or no edge
+    always @(negedge enable) if (enable === 1'b0 && !enable_unknown) begin
+        #0.1;
+        check_down("0.1 ns after enable falls");
+        check_clamped("0.1 ns after enable falls");
+    end
 
     always @(posedge clk) begin
         logic [2:0] wanted;
+        logic       reset_before;
+        logic       power_before;
+        logic       pd_before;
         edge_count++;
-        if (rst_n !== 1'b1)                  released_edges = 0;
-        else if (released_edges <= SYNC_EDGES) released_edges++;
+        reset_before = released_edges >= SYNC_EDGES;
+        power_before = reset_before && enable === 1'b1;
+        pd_before    = awake_edges < SYNC_EDGES;
 
-        if (released_edges <= SYNC_EDGES) begin
+        if (rst_n !== 1'b1)                     released_edges = 0;
+        else if (released_edges < SYNC_EDGES) released_edges++;
+        if (!power_before)                    awake_edges = 0;
+        else if (awake_edges < SYNC_EDGES)    awake_edges++;
+        pd_reference = awake_edges < SYNC_EDGES;
+
+        if (!reset_before) begin
             code_reference    = 2'd0;
             enables_reference = 3'b000;
-            hold_end          = edge_count + POWER_UP_CYCLES;
-            pd_reference      = 1'b1;
-        end else if (enable !== 1'b1) begin
-            enables_reference = decode(code_reference);
-            code_reference    = gain_code;
-            hold_end          = edge_count + POWER_UP_CYCLES;
-            pd_reference      = 1'b1;
+            hold_end          = edge_count + hold_cycles;
         end else begin
             wanted = decode(code_reference);
-            if (wanted != enables_reference && edge_count + int'(settle_cycles) > hold_end)
+            if (!power_before || pd_before)
+                hold_end = edge_count + hold_cycles;
+            else if (wanted != enables_reference && edge_count + int'(settle_cycles) > hold_end)
                 hold_end = edge_count + int'(settle_cycles);
             enables_reference = wanted;
             code_reference    = gain_code;
-            pd_reference      = 1'b0;
         end
 
         #1;
-        if (rst_n !== 1'b1) begin
+        if (enable_unknown) begin
+        end else if (rst_n !== 1'b1) begin
             check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1,
                   "reference: reset parks every segment, holds fast and powers down");
         end else begin
             check({en4, en2, en1} === enables_reference,
                   $sformatf("reference: enables %b expected", enables_reference));
-            check(fast === (edge_count < hold_end),
+            check(fast === (edge_count < hold_end || pd_reference),
                   $sformatf("reference: fast %b expected, hold ends on edge %0d, this is edge %0d",
-                            edge_count < hold_end, hold_end, edge_count));
+                            edge_count < hold_end || pd_reference, hold_end, edge_count));
             check(pd === pd_reference, $sformatf("reference: pd %b expected", pd_reference));
         end
-        if (pd_reference)
-            check(magnitude(voutp - VCM) <= CLAMP_ERROR && magnitude(voutn - VCM) <= CLAMP_ERROR,
-                  $sformatf("powered down: outputs %.6f and %.6f V, expected vcm", voutp, voutn));
+        if (pd === 1'b1) check_clamped("powered down");
     end
 
     // stimulus
@@ -327,6 +353,11 @@ module vga_channel_tb;
         check(pd === 1'b1 && fast === 1'b1, {what, ": pd and fast high"});
     endtask
 
+    task automatic check_clamped(input string what);
+        check(voutp == vcm && voutn == vcm,
+              $sformatf("%s: outputs %.9f and %.9f V, expected exactly vcm", what, voutp, voutn));
+    endtask
+
     // Enable rises just before or just after an edge, and the wake-up hold runs
     // from the first edge that sees it.
     task automatic enable_near_edge(input bit early, input string what);
@@ -336,25 +367,67 @@ module vga_channel_tb;
         else       #0.1;
         enable = 1'b1;
         hold_length(measured);
-        check(measured == POWER_UP_CYCLES, $sformatf("%s: fast falls %0d edges later, expected %0d",
-                                                     what, measured, POWER_UP_CYCLES));
+        check(measured == SYNC_EDGES + hold_cycles, $sformatf("%s: fast falls %0d edges later, expected %0d",
+                                                              what, measured, SYNC_EDGES + hold_cycles));
     endtask
 
-    // the wake-up hold is the power-up hold without the synchroniser
+    task automatic check_wake(input int edges, input string what);
+        check(edges == SYNC_EDGES + hold_cycles,
+              $sformatf("%s: fast falls %0d edges after enable rises, expected %0d", what, edges,
+                        SYNC_EDGES + hold_cycles));
+    endtask
+
     task automatic wake(input string what);
         int edges;
         wake_and_count(edges);
-        check(edges == POWER_UP_CYCLES,
-              $sformatf("%s: fast falls %0d edges after enable rises, expected %0d", what, edges, POWER_UP_CYCLES));
+        check_wake(edges, what);
     endtask
 
+    // both synchronisers in turn
     task automatic check_power_up_hold(input int edges, input string what);
-        check(edges == SYNC_EDGES + POWER_UP_CYCLES,
-              $sformatf("%s: fast falls %0d edges after release, expected %0d", what, edges, SYNC_EDGES + POWER_UP_CYCLES));
+        check(edges == 2 * SYNC_EDGES + hold_cycles,
+              $sformatf("%s: fast falls %0d edges after release, expected %0d", what, edges,
+                        2 * SYNC_EDGES + hold_cycles));
+    endtask
+
+    // Reset and enable released on falling edges, enable the given number of
+    // cycles after reset (negative if before), and the edges counted from the
+    // later one until fast falls. pd falls once both synchronisers have let go.
+    task automatic release_in_order(input int enable_delay, output int edges, output int expected);
+        int later;
+        @(negedge clk);
+        rst_n  = 1'b0;
+        enable = 1'b0;
+        repeat (3) next_edge();
+        @(negedge clk);
+        if (enable_delay <= 0) enable = 1'b1;
+        if (enable_delay < 0) begin
+            repeat (-enable_delay) @(negedge clk);
+            check_reset("enable high while reset is held");
+        end
+        rst_n = 1'b1;
+        edges = 0;
+        later = 0;
+        do begin
+            if (edges == enable_delay && enable_delay > 0) begin
+                @(negedge clk);
+                enable = 1'b1;
+                later  = enable_delay;
+            end
+            next_edge();
+            edges++;
+        end while (fast === 1'b1 && edges < TIMEOUT);
+        expected = later > SYNC_EDGES ? later + SYNC_EDGES + hold_cycles : 2 * SYNC_EDGES + hold_cycles;
+        edges   -= later;
+        expected -= later;
     endtask
 
     int walk [13] = '{0, 1, 2, 3, 0, 2, 1, 3, 1, 0, 3, 2, 0};
     int counts [4] = '{0, 1, 40, 255};
+    real stops [2] = '{3.0, 200.0};
+    real glitches [4] = '{2.0, 12.5, 20.0, 24.0};
+    real glitch_widths [4] = '{1.0, 10.0, 4.5, 0.7};
+    int release_orders [9] = '{-5, -1, 0, 1, 2, 3, 4, 9, 200};
     int edges;
 
     initial begin
@@ -549,34 +622,42 @@ module vga_channel_tb;
         end
         wake("after code changes while powered down");
 
-        // A code that reaches the register on the last edge down changes the
-        // enables on the waking edge. That change holds settle_cycles after it,
-        // which outlasts the wake-up hold only at 255.
+        // A code that reaches the enables on the edge that lowers pd, or on
+        // any edge before it, is covered by the wake-up hold alone. On the edge
+        // after, it loads settle_cycles if that outlasts the hold's remainder.
         foreach (counts[n]) begin
-            set_enable(1'b0);
-            repeat (5) next_edge();
-            @(negedge clk);
-            gain_code     = gain_code + 2'd1;
-            settle_cycles = 8'(counts[n]);
-            begin
+            for (int lead = 0; lead <= 2; lead++) begin
                 int edges;
                 int expected;
-                wake_and_count(edges);
-                expected = counts[n] >= POWER_UP_CYCLES ? counts[n] + 1 : POWER_UP_CYCLES;
+                int change_edge;
+                set_enable(1'b0);
+                repeat (5) next_edge();
+                change_edge = SYNC_EDGES + lead;
+                fork
+                    wake_and_count(edges);
+                    begin
+                        @(posedge enable);
+                        repeat (change_edge - CODE_EDGES) @(negedge clk);
+                        gain_code     = gain_code + 2'd1;
+                        settle_cycles = 8'(counts[n]);
+                    end
+                join
+                expected = SYNC_EDGES + hold_cycles;
+                if (change_edge > SYNC_EDGES && change_edge + counts[n] > expected)
+                    expected = change_edge + counts[n];
                 check(edges == expected,
-                      $sformatf("a change on the waking edge, settle_cycles %0d: %0d edges, expected %0d",
-                                counts[n], edges, expected));
+                      $sformatf("a change on edge %0d after enable rises, settle_cycles %0d: %0d edges, expected %0d",
+                                change_edge, counts[n], edges, expected));
             end
         end
 
-        // enable toggled on successive edges
+        // enable toggled on successive edges never lets pd fall
         apply(2'd1, 8'd40);
         code_edges();
         for (int n = 0; n < 9; n++) begin
             set_enable(n % 2 == 1);
             next_edge();
-            check(pd === (n % 2 == 0) && fast === 1'b1,
-                  $sformatf("enable toggled, edge %0d: pd follows enable, fast high", n));
+            check_down($sformatf("enable toggled, edge %0d", n));
         end
         wake("after enable toggled on successive edges");
 
@@ -599,11 +680,65 @@ module vga_channel_tb;
         @(posedge clk);
         #0.1;
         enable = 1'b0;
-        #(PERIOD - 0.2);
-        check(pd === 1'b0, "enable falls just after an edge: up until the next edge");
+        #0.1;
+        check_down("enable falls just after an edge, before the next");
         next_edge();
         check_down("enable falls just after an edge");
         enable_near_edge(1'b0, "enable rises just after an edge");
+
+        // enable falls with the clock stopped and rises before it restarts
+        foreach (stops[n]) begin
+            int stopped_at;
+            int edges;
+            apply(2'(n), 8'd40);
+            code_edges();
+            repeat (60) next_edge();
+            stop_clock();
+            stopped_at = clock_edges;
+            #(stops[n]);
+            enable = 1'b0;
+            #0.5;
+            check_down("enable low with the clock stopped");
+            check_clamped("enable low with the clock stopped");
+            #(20 * PERIOD);
+            check_clamped("clock stopped for 20 cycles");
+            enable = 1'b1;
+            #(stops[n]);
+            check_down("enable high, clock still stopped");
+            check_clamped("enable high, clock still stopped");
+            check({en4, en2, en1} === decode(2'(n)), "clock stopped: the enables keep their code");
+            check(clock_edges == stopped_at, $sformatf("%0d edges while the clock was stopped", clock_edges - stopped_at));
+            start_clock();
+            edges = 0;
+            do begin
+                next_edge();
+                edges++;
+                check(pd === (edges < SYNC_EDGES), $sformatf("pd on edge %0d after the clock restarts", edges));
+            end while (fast === 1'b1 && edges < TIMEOUT);
+            check_wake(edges, $sformatf("clock restarted %0.1f ns after enable rose", stops[n]));
+        end
+
+        // a low glitch of enable, shorter than a clock period, costs a whole hold
+        foreach (glitches[n]) begin
+            int edges;
+            apply(2'(3 - n), 8'd40);
+            code_edges();
+            repeat (50) next_edge();
+            @(posedge clk);
+            #(glitches[n]);
+            enable = 1'b0;
+            #(glitch_widths[n]);
+            enable = 1'b1;
+            #0.1;
+            check_down($sformatf("after a %0.1f ns glitch", glitch_widths[n]));
+            edges = 0;
+            do begin
+                next_edge();
+                edges++;
+                check(pd === (edges < SYNC_EDGES), $sformatf("pd on edge %0d after a glitch", edges));
+            end while (fast === 1'b1 && edges < TIMEOUT);
+            check_wake(edges, $sformatf("a %0.1f ns glitch %0.1f ns after an edge", glitch_widths[n], glitches[n]));
+        end
 
         // reset and enable low together, reset released first
         apply(2'd1, 8'd10);
@@ -624,31 +759,15 @@ module vga_channel_tb;
         check({en4, en2, en1} === 3'b111, "reset released with enable low: the enables follow the code");
         wake("enable after the reset release");
 
-        // enable released first
-        @(negedge clk);
-        rst_n  = 1'b0;
-        enable = 1'b0;
-        repeat (3) next_edge();
-        set_enable(1'b1);
-        repeat (3) next_edge();
-        check_reset("enable high while reset is held");
-        release_and_count(PERIOD / 2, edges);
-        check_power_up_hold(edges, "enable released before reset");
-
-        // both released together
-        @(negedge clk);
-        rst_n  = 1'b0;
-        enable = 1'b0;
-        repeat (3) next_edge();
-        @(negedge clk);
-        enable = 1'b1;
-        rst_n  = 1'b1;
-        edges = 0;
-        do begin
-            next_edge();
-            edges++;
-        end while (fast === 1'b1 && edges < TIMEOUT);
-        check_power_up_hold(edges, "reset and enable released together");
+        // enable released before, with and after reset, one hold from the later
+        foreach (release_orders[n]) begin
+            int edges;
+            int expected;
+            release_in_order(release_orders[n], edges, expected);
+            check(edges == expected,
+                  $sformatf("enable released %0d cycles after reset: fast falls %0d edges after the later, expected %0d",
+                            release_orders[n], edges, expected));
+        end
 
         // reset during power-down
         set_enable(1'b0);
@@ -663,6 +782,29 @@ module vga_channel_tb;
         repeat (SYNC_EDGES + 3) next_edge();
         check_down("reset released during power-down");
         wake("after a reset during power-down");
+
+`ifndef VERILATOR
+        // An unknown enable reaches pd through the synchroniser and leaves the
+        // hold unknown until enable is driven low. Verilator has two states, so
+        // only Icarus runs this.
+        apply(2'd2, 8'd40);
+        code_edges();
+        repeat (50) next_edge();
+        @(negedge clk);
+        enable_unknown = 1'b1;
+        enable         = 1'bx;
+        repeat (SYNC_EDGES) next_edge();
+        check(pd === 1'bx, "unknown enable: pd unknown");
+        repeat (10) next_edge();
+        check(pd === 1'bx, "unknown enable: pd stays unknown");
+        check({en4, en2, en1} === 3'b011, "unknown enable: the enables keep their code");
+        @(negedge clk);
+        enable         = 1'b0;
+        enable_unknown = 1'b0;
+        repeat (3) next_edge();
+        check_down("enable driven low after an unknown enable");
+        wake("after an unknown enable");
+`endif
 
         // after the reference's last check
         @(negedge clk);

@@ -5,7 +5,6 @@ module vga_control_tb;
     localparam real PERIOD = 25.0;
     localparam int  SYNC_EDGES = 2;
     localparam int  CODE_EDGES = 2;
-    localparam int  POWER_UP_CYCLES = 255;
     localparam int  TIMEOUT = 1000;
 
     logic       clk = 1'b0;
@@ -22,6 +21,8 @@ module vga_control_tb;
         .clk(clk), .rst_n(rst_n), .gain_code(gain_code), .settle_cycles(settle_cycles), .enable(enable),
         .en1(en1), .en2(en2), .en4(en4), .fast(fast), .pd(pd)
     );
+
+    int hold_cycles = int'(dut.HOLD_CYCLES);
 
     `include "control_stimulus.svh"
 
@@ -82,26 +83,70 @@ module vga_control_tb;
         check(measured == cycles, $sformatf("%s: hold of %0d cycles, expected %0d", what, measured, cycles));
     endtask
 
-    task automatic release_and_count(output int edges);
+    // Edges from the release until fast falls, with enable raised on the
+    // falling edge that many cycles after it (0 with the release). The enable
+    // synchroniser starts once reset's has let go, so pd falls on the fourth
+    // edge at the earliest.
+    task automatic release_and_count(input int delay, output int edges);
+        int pd_edge;
+        int wrong;
+        pd_edge = delay > SYNC_EDGES ? delay + SYNC_EDGES : 2 * SYNC_EDGES;
         @(negedge clk);
         rst_n = 1'b1;
+        if (delay == 0) enable = 1'b1;
         edges = 0;
+        wrong = 0;
         do begin
+            if (edges == delay && delay != 0) begin
+                @(negedge clk);
+                enable = 1'b1;
+            end
             next_edge();
             edges++;
             check_known("after reset release");
-            check(pd === (edges <= SYNC_EDGES), $sformatf("pd %b %0d edges after reset release", pd, edges));
+            if (pd !== (edges < pd_edge)) wrong++;
         end while (fast === 1'b1 && edges < TIMEOUT);
+        check(wrong == 0, $sformatf("pd wrong on %0d of the %0d edges after reset release", wrong, edges));
+    endtask
+
+    task automatic check_power_up(input int edges, input string what);
+        check(edges == 2 * SYNC_EDGES + hold_cycles,
+              $sformatf("%s: fast falls %0d edges after release, expected %0d", what, edges,
+                        2 * SYNC_EDGES + hold_cycles));
     endtask
 
     task automatic check_wake(input int edges, input string what);
-        check(edges == POWER_UP_CYCLES,
-              $sformatf("%s: fast falls %0d edges after enable rises, expected %0d", what, edges, POWER_UP_CYCLES));
+        check(edges == SYNC_EDGES + hold_cycles,
+              $sformatf("%s: fast falls %0d edges after enable rises, expected %0d", what, edges,
+                        SYNC_EDGES + hold_cycles));
+    endtask
+
+    task automatic check_down(input string what);
+        check(pd === 1'b1 && fast === 1'b1, {what, ": pd and fast high"});
+    endtask
+
+    // edges until fast falls, pd falling on the synchroniser's last one
+    task automatic count_from_here(output int edges);
+        int wrong;
+        edges = 0;
+        wrong = 0;
+        do begin
+            next_edge();
+            edges++;
+            check_known("waking");
+            if (pd !== (edges < SYNC_EDGES)) wrong++;
+        end while (fast === 1'b1 && edges < TIMEOUT);
+        check(wrong == 0, $sformatf("pd wrong on %0d of the %0d edges after waking", wrong, edges));
     endtask
 
     int edges;
+    int stopped_at;
+    int expected;
     int measured;
     int wake_counts [4] = '{0, 1, 40, 255};
+    real glitches [4] = '{2.0, 12.5, 20.0, 24.0};
+    real glitch_widths [4] = '{1.0, 10.0, 4.5, 0.7};
+    int enable_delays [4] = '{1, 2, 3, 6};
 
     initial begin
         // reset from power-up
@@ -117,7 +162,7 @@ module vga_control_tb;
 
         // power-up hold with code 3 and a zero count at release
         fork
-            release_and_count(edges);
+            release_and_count(0, edges);
             begin
                 repeat (SYNC_EDGES + CODE_EDGES) @(posedge clk);
                 #1;
@@ -125,8 +170,7 @@ module vga_control_tb;
                 check(fast === 1'b1, "code change with settle_cycles 0 keeps the power-up hold");
             end
         join
-        check(edges == SYNC_EDGES + POWER_UP_CYCLES,
-              $sformatf("fast falls %0d edges after release, expected %0d", edges, SYNC_EDGES + POWER_UP_CYCLES));
+        check_power_up(edges, "power-up with code 3 and settle_cycles 0");
 
         // decode with no hold
         for (int code = 0; code < 4; code++) begin
@@ -195,8 +239,10 @@ module vga_control_tb;
         apply(2'd2, 8'd0);
         code_edges();
         set_enable(1'b0);
+        #1;
+        check_down("enable low, before any edge");
         next_edge();
-        check(pd === 1'b1 && fast === 1'b1, "enable low: pd and fast high on the first edge");
+        check_down("enable low, on the first edge");
         check({en4, en2, en1} === 3'b011, "enable low: the enables keep their code");
 
         // the enables follow the code while powered down
@@ -224,8 +270,8 @@ module vga_control_tb;
         repeat (10) next_edge();
         check(fast === 1'b1, "a hold runs before the power-down");
         set_enable(1'b0);
-        next_edge();
-        check(pd === 1'b1 && fast === 1'b1, "enable low during a hold: pd and fast high");
+        #1;
+        check_down("enable low during a hold");
         repeat (3) next_edge();
         wake_and_count(edges);
         check_wake(edges, "after enable low during a hold");
@@ -233,20 +279,74 @@ module vga_control_tb;
         // one cycle down
         set_enable(1'b0);
         next_edge();
-        check(pd === 1'b1 && fast === 1'b1, "one cycle down: pd and fast high");
+        check_down("one cycle down");
         wake_and_count(edges);
         check_wake(edges, "after one cycle down");
 
-        // enable toggled on successive edges
+        // enable toggled on successive edges never lets pd fall
         for (int n = 0; n < 7; n++) begin
             set_enable(n % 2 == 1);
             next_edge();
-            check(pd === (n % 2 == 0) && fast === 1'b1,
-                  $sformatf("toggled enable, edge %0d: pd follows, fast high", n));
+            check_down($sformatf("toggled enable, edge %0d", n));
         end
         wake_and_count(edges);
         check_wake(edges, "after enable toggled on successive edges");
         check({en4, en2, en1} === 3'b001, "code 1 after the toggles");
+
+        // enable falls with the clock stopped and rises before it restarts
+        apply(2'd3, 8'd0);
+        code_edges();
+        stop_clock();
+        stopped_at = clock_edges;
+        #40;
+        enable = 1'b0;
+        #1;
+        check_down("enable low with the clock stopped");
+        #200;
+        check_down("clock stopped, enable low");
+        enable = 1'b1;
+        #100;
+        check_down("enable high, clock still stopped");
+        check({en4, en2, en1} === 3'b111, "clock stopped: the enables keep their code");
+        check(clock_edges == stopped_at, $sformatf("%0d edges while the clock was stopped", clock_edges - stopped_at));
+        start_clock();
+        count_from_here(edges);
+        check_wake(edges, "the clock restarted after enable rose");
+
+        // a low glitch of enable between edges
+        foreach (glitches[n]) begin
+            apply(2'(n), 8'd40);
+            code_edges();
+            repeat (50) next_edge();
+            @(posedge clk);
+            #(glitches[n]);
+            enable = 1'b0;
+            #0.5;
+            check_down($sformatf("a %0.1f ns glitch", glitch_widths[n]));
+            #(glitch_widths[n] - 0.5);
+            enable = 1'b1;
+            #0.1;
+            check_down($sformatf("after a %0.1f ns glitch", glitch_widths[n]));
+            count_from_here(edges);
+            check_wake(edges, $sformatf("a %0.1f ns glitch %0.1f ns after an edge", glitch_widths[n], glitches[n]));
+        end
+
+        // an unknown enable reaches pd
+        apply(2'd2, 8'd0);
+        code_edges();
+        set_enable(1'bx);
+        repeat (SYNC_EDGES) next_edge();
+        check(pd === 1'bx, "unknown enable: pd unknown");
+        repeat (5) next_edge();
+        check(pd === 1'bx, "unknown enable: pd stays unknown");
+        check({en4, en2, en1} === 3'b011, "unknown enable: the enables keep their code");
+        set_enable(1'b0);
+        #1;
+        check_down("enable low after an unknown enable");
+        check_known("enable low after an unknown enable");
+        repeat (3) next_edge();
+        wake_and_count(edges);
+        check_wake(edges, "after an unknown enable");
 
         // asynchronous reset between edges
         apply(2'd2, 8'd0);
@@ -261,9 +361,8 @@ module vga_control_tb;
         gain_code     = 2'd0;
         settle_cycles = 8'd10;
         repeat (3) next_edge();
-        release_and_count(edges);
-        check(edges == SYNC_EDGES + POWER_UP_CYCLES,
-              $sformatf("with settle_cycles 10, fast falls %0d edges after release, expected %0d", edges, SYNC_EDGES + POWER_UP_CYCLES));
+        release_and_count(0, edges);
+        check_power_up(edges, "with settle_cycles 10");
         check({en4, en2, en1} === 3'b000, "code 0 after reset");
 
         // reset and enable low together, reset released first
@@ -291,11 +390,31 @@ module vga_control_tb;
         set_enable(1'b1);
         repeat (3) next_edge();
         check({en4, en2, en1} === 3'b000 && fast === 1'b1 && pd === 1'b1, "enable high during reset: still reset");
-        release_and_count(edges);
-        check(edges == SYNC_EDGES + POWER_UP_CYCLES,
-              $sformatf("enable before the release: fast falls %0d edges after release, expected %0d",
-                        edges, SYNC_EDGES + POWER_UP_CYCLES));
+        release_and_count(0, edges);
+        check_power_up(edges, "enable before the release");
         check({en4, en2, en1} === 3'b011, "code 2 after the release");
+
+        // both released on the same falling edge
+        @(negedge clk);
+        rst_n  = 1'b0;
+        enable = 1'b0;
+        repeat (3) next_edge();
+        release_and_count(0, edges);
+        check_power_up(edges, "reset and enable released together");
+
+        // enable after the release, before, on and after the edge that ends
+        // reset's synchroniser
+        foreach (enable_delays[n]) begin
+            @(negedge clk);
+            rst_n  = 1'b0;
+            enable = 1'b0;
+            repeat (3) next_edge();
+            release_and_count(enable_delays[n], edges);
+            expected = enable_delays[n] > SYNC_EDGES ? enable_delays[n] + SYNC_EDGES + hold_cycles
+                                                     : 2 * SYNC_EDGES + hold_cycles;
+            check(edges == expected, $sformatf("enable %0d cycles after the release: fast falls %0d edges later, expected %0d",
+                                               enable_delays[n], edges, expected));
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "vga_control_tb failed");

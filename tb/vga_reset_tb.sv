@@ -24,6 +24,15 @@ module vga_reset_tb;
     string  phase = "power-up";
     integer seed = 1;
 
+    // With +undriven_enable enable is never driven, and pd must show it.
+    bit undriven_enable;
+
+    initial undriven_enable = $test$plusargs("undriven_enable");
+
+    task automatic drive_enable(input logic level);
+        if (!undriven_enable) enable = level;
+    endtask
+
     vga_control dut (
         .clk(clk), .rst_n(rst_n), .gain_code(gain_code), .settle_cycles(settle_cycles), .enable(enable),
         .en1(en1), .en2(en2), .en4(en4), .fast(fast), .pd(pd)
@@ -107,7 +116,7 @@ module vga_reset_tb;
         #38;
         gain_code     = 2'd0;
         settle_cycles = 8'd40;
-        enable        = 1'b1;
+        drive_enable(1'b1);
         edges(4);
         @(negedge clk);
         rst_n = 1'b1;
@@ -168,8 +177,8 @@ module vga_reset_tb;
 
         // power-down, with a reset inside it
         @(negedge clk);
-        enable = 1'b0;
-        phase  = "powered down";
+        drive_enable(1'b0);
+        phase = "powered down";
         edges(20);
         #4.2;
         assert_reset("reset while powered down");
@@ -179,17 +188,26 @@ module vga_reset_tb;
         phase = "after a reset released while powered down";
         edges(20);
         @(negedge clk);
-        enable = 1'b1;
-        phase  = "after the wake-up";
+        drive_enable(1'b1);
+        phase = "after the wake-up";
+        edges(AFTER_RELEASE);
+
+        // a 1 ns low glitch of enable between edges
+        offset_after_edge(7.0);
+        drive_enable(1'b0);
+        phase = "a 1 ns glitch of enable";
+        #1;
+        drive_enable(1'b1);
+        phase = "after a 1 ns glitch of enable";
         edges(AFTER_RELEASE);
 
         // reset and power-down together, enable released first
         offset_after_edge(6.0);
-        enable = 1'b0;
+        drive_enable(1'b0);
         assert_reset("reset and power-down together");
         edges(3);
         @(negedge clk);
-        enable = 1'b1;
+        drive_enable(1'b1);
         edges(2);
         offset_after_edge(PERIOD - 0.1);
         rst_n = 1'b1;
@@ -201,13 +219,13 @@ module vga_reset_tb;
             @(negedge clk);
             gain_code     = 2'(pick(4));
             settle_cycles = 8'(pick(256));
-            enable        = pick(4) != 0;
+            drive_enable(pick(4) != 0);
             edges(pick(300));
             offset_after_edge(pick(25000) / 1000.0);
             assert_reset($sformatf("random reset %0d", n));
             @(negedge clk);
             gain_code = 2'(pick(4));
-            enable    = pick(4) != 0;
+            drive_enable(pick(4) != 0);
             edges(pick(5));
             offset_after_edge(pick(25000) / 1000.0);
             rst_n = 1'b1;
