@@ -1,4 +1,3 @@
-# net violations of the last antenna check in a route log
 # A line of the checker that does not read as a count fails, so a changed
 # message cannot leave an earlier count standing.
 /ANT-0002/ {

@@ -1,4 +1,3 @@
-# OpenSTA's findings on the constraints in one or more logs, each line printed
 # A pattern that matches no port, pin, cell, net or clock only warns, and
 # check_setup reports ports without delays and unconstrained endpoints the
 # same way, so every one of them fails the run.

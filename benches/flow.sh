@@ -15,6 +15,8 @@ fail() {
     exit 1
 }
 
+source "$root/benches/figure.sh"
+
 # flow
 rm -rf "$work"/{objects,results,reports,logs}/ihp-sg13g2/$design
 mkdir -p "$work" "$logs"
@@ -70,6 +72,13 @@ report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 puts "setup_slack_ns = [worst_slack -max]"
 puts "hold_slack_ns = [worst_slack -min]"
+set cleared [all_registers -async_pins]
+puts "async_pins = [llength $cleared]"
+foreach {delay check} {max recovery min removal} {
+    puts "${check}_endpoints = [llength [find_timing_paths -to $cleared -path_delay $delay -group_path_count 1000]]"
+    puts "enable_${check}_endpoints = [llength [find_timing_paths -from [get_ports enable] -to $cleared \
+        -path_delay $delay -group_path_count 1000]]"
+}
 EOF
 
 setup=
@@ -83,6 +92,18 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
         && grep -q '^Found 0 partially unannotated drivers' "$logs/sta_$corner.log" \
         || fail "nets without parasitics at $corner, see $logs/sta_$corner.log"
     check_constraints "$logs/sta_$corner.log"
+
+    # Every asynchronous pin must have a recovery and a removal check, and
+    # enable's release must reach some of them, or its release goes untimed.
+    log=$logs/sta_$corner.log
+    pins=$(figure async_pins "$log") || fail "no count of asynchronous pins in $log"
+    (( pins > 0 )) || fail "no asynchronous pins at $corner"
+    for check in recovery removal; do
+        timed=$(figure ${check}_endpoints "$log") || fail "no count of $check checks in $log"
+        (( timed == pins )) || fail "$check checks on $timed of $pins asynchronous pins at $corner"
+        timed=$(figure enable_${check}_endpoints "$log") || fail "no count of enable's $check checks in $log"
+        (( timed > 0 )) || fail "enable's release has no $check check at $corner"
+    done
     setup+=" $(grep -oP '^setup_slack_ns = \K\S+' "$logs/sta_$corner.log" || true)"
     hold+=" $(grep -oP '^hold_slack_ns = \K\S+' "$logs/sta_$corner.log" || true)"
 done
