@@ -279,3 +279,16 @@ Wake-up check of the logic bench
 --------------------------------
 
 Once the model let the summing nodes float on their charge in power-down, the logic bench failed 54 of its wake-up checks (`bash benches/logic.sh` at commit a43606f). Its tracking still let the summing node's charge relax with Rf times Cf while pd was high, but with the loop off the resistors charge the whole capacitance on the node (the connected array, Cp and Cf), about 1 us at code 3. With that time constant two checks still failed, after 50 ns of power-down at code 3, by 0.45 mV against an allowance of 0.41 mV. For the few nanoseconds in which the model's output rises on waking, Rf and Rfast still charge the summing node as in power-down, which the tracking leaves out. The output is now judged 8 cycles after waking, when that charge has decayed to about a third, and the bench gives 0 failures in 46,862 checks.
+
+Power-down without a clock
+--------------------------
+
+enable now acts on the controller as rst_n does. Its fall clears a two-flop synchroniser, the hold counter and fast without a clock, and pd is taken from the synchroniser's second flop, so that a receiver can stop the clock as it lowers enable. The counter loads one hold of HOLD_CYCLES (160 cycles, 4.0 us) on the edge that lowers pd, after reset and after power-down alike.
+
+Three checks failed on the way, all in the testbenches. The logic bench's reference judges each edge 1 ns after it, and it still expected the synchronous result when enable fell 0.1 ns after the edge, so it now takes pd and fast high from the fall. In the controller's testbench, glitches of enable that ended on a clock edge raced with it and now end at least 0.3 ns before it. A code change meant to reach the enables on the edge that lowers pd reached them one edge later, because the stimulus counted one falling edge too many.
+
+The reset test's case that leaves pd out of reset now shows fast unknown as well. The counter takes HOLD_CYCLES or its next count through a select on pd rather than a branch, so an unknown pd makes the count unknown, and it stays unknown until enable is driven low or reset is asserted. An enable that is never driven gives the same, which the reset test shows when it is run with +undriven_enable.
+
+The flow's constraints gave en1, en2, en4 and fast a load of 50 fF. The gate capacitance worked from the switch sizes (Cox W L and both overlaps, from the kit's oxide thickness and overlap length) comes to about 65 fF on en4, so every output now has 0.1 pF. With it the worst setup slack is 17.54 ns (slow) and the worst hold slack 0.098 ns (fast), and routing leaves no violations and no antenna violations (`signoff sim signoff/ladrix.toml flow --out build/flow -j 2` at commit 1272bc9). The paths from enable, timed by hand with OpenSTA on the routed design of that run and the same constraints, have a worst recovery slack of 18.40 ns (slow) and a worst removal slack of 0.385 ns (fast).
+
+The logic bench gives 0 failures in 50,860 checks in Icarus and in 50,189 in Verilator, and the reset test 0 unknowns in 10,435 samples (`signoff sim signoff/ladrix.toml logic --out build/logic_run -j 2` at commit 1272bc9).
