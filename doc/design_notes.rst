@@ -289,6 +289,6 @@ Three checks failed on the way, all in the testbenches. The logic bench's refere
 
 The reset test's case that leaves pd out of reset now shows fast unknown as well. The counter takes HOLD_CYCLES or its next count through a select on pd rather than a branch, so an unknown pd makes the count unknown, and it stays unknown until enable is driven low or reset is asserted. An enable that is never driven gives the same, which the reset test shows when it is run with +undriven_enable.
 
-The flow's constraints gave en1, en2, en4 and fast a load of 50 fF. The gate capacitance worked from the switch sizes (Cox W L and both overlaps, from the kit's oxide thickness and overlap length) comes to about 65 fF on en4, so every output now has 0.1 pF. With it the worst setup slack is 17.54 ns (slow) and the worst hold slack 0.098 ns (fast), and routing leaves no violations and no antenna violations (`signoff sim signoff/ladrix.toml flow --out build/flow -j 2` at commit 1272bc9). The paths from enable, timed by hand with OpenSTA on the routed design of that run and the same constraints, have a worst recovery slack of 18.40 ns (slow) and a worst removal slack of 0.385 ns (fast).
+The flow's constraints gave en1, en2, en4 and fast a load of 50 fF. The gate capacitance worked from the switch sizes (Cox W L and both overlaps, from the kit's oxide thickness and overlap length) comes to about 65 fF on en4, so every output now has 0.1 pF. With it the worst setup slack is 17.54 ns (slow) and the worst hold slack 0.098 ns (fast), and routing leaves no violations and no antenna violations (`signoff sim signoff/ladrix.toml flow --out build/flow -j 2` at commit 1272bc9). The paths from enable, timed in a separate OpenSTA session on the routed design of that run with the same constraints, have a worst recovery slack of 18.40 ns (slow) and a worst removal slack of 0.385 ns (fast).
 
 The logic bench gives 0 failures in 50,860 checks in Icarus and in 50,189 in Verilator, and the reset test 0 unknowns in 10,435 samples (`signoff sim signoff/ladrix.toml logic --out build/logic_run -j 2` at commit 1272bc9).
