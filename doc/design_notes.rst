@@ -352,3 +352,16 @@ Icarus first spent about 30 us on each step of the model, most of it in the filt
      - 10
 
 The figures come from `signoff sim signoff/ladrix.toml model --corner CORNER -j 2` at commit 0402137. slow_hot was not run. With tests/faults/fast_gate_on_pd.patch applied to a copy of the same commit, the bench at tt read 55.8 to 73.4 % for model_highpass_fast_error_pct (the transistors' fast-mode corner at 857 to 986 kHz against the model's 1486 to 1537 kHz), and every other figure as without it.
+
+Power-down without a clock
+--------------------------
+
+enable now acts on the controller as rst_n does. Its fall clears a two-flop synchroniser, the hold counter and fast without a clock, and pd is taken from the synchroniser's second flop, so that a receiver can stop the clock as it lowers enable. The counter loads one hold of HOLD_CYCLES (160 cycles, 4.0 us) on the edge that lowers pd, after reset and after power-down alike.
+
+Three checks failed on the way, all in the testbenches. The logic bench's reference judges each edge 1 ns after it, and it still expected the synchronous result when enable fell 0.1 ns after the edge, so it now takes pd and fast high from the fall. In the controller's testbench, glitches of enable that ended on a clock edge raced with it and now end at least 0.3 ns before it. A code change meant to reach the enables on the edge that lowers pd reached them one edge later, because the stimulus counted one falling edge too many.
+
+The reset test's case that leaves pd out of reset now shows fast unknown as well. The counter takes HOLD_CYCLES or its next count through a select on pd rather than a branch, so an unknown pd makes the count unknown, and it stays unknown until enable is driven low or reset is asserted. An enable that is never driven gives the same, which the reset test shows when it is run with +undriven_enable.
+
+The flow's constraints gave en1, en2, en4 and fast a load of 50 fF. The gate capacitance worked from the switch sizes (Cox W L and both overlaps, from the kit's oxide thickness and overlap length) comes to about 65 fF on en4, so every output now has 0.1 pF. With it the worst setup slack is 17.54 ns (slow) and the worst hold slack 0.098 ns (fast), and routing leaves no violations and no antenna violations (`signoff sim signoff/ladrix.toml flow --out build/flow -j 2` at commit 1272bc9). The paths from enable, timed in a separate OpenSTA session on the routed design of that run with the same constraints, have a worst recovery slack of 18.40 ns (slow) and a worst removal slack of 0.385 ns (fast).
+
+The logic bench gives 0 failures in 50,860 checks in Icarus and in 50,189 in Verilator, and the reset test 0 unknowns in 10,435 samples (`signoff sim signoff/ladrix.toml logic --out build/logic_run -j 2` at commit 1272bc9).
