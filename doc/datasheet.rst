@@ -5,7 +5,7 @@ Ladrix is one channel of a baseband variable-gain amplifier for a direct-convers
 
 The channel is a capacitive-feedback amplifier around a fully differential two-stage Miller OTA with a PMOS input pair. On each side a cap_cmim array of 1, 1, 2 and 4 units of 0.5 pF couples the input to the summing node, and one unit (Cf) closes the loop, so the gain is a capacitor ratio and the array itself blocks the input's DC. An rhigh resistor of 22 Mohm (Rf) across each Cf sets the high-pass corner and holds the OTA at unity gain at DC, so the OTA's offset reaches the output unamplified at every code. A 0.14 pF cap_cmim (Ctap) from a tap a quarter of the way along Rf, counted from the summing node, to the output cancels the lag of Rf's body capacitance, which would otherwise make the response peak about 1.4 dB above the in-band gain just above the corner. A 200 kohm rppd branch (Rfast) with a series switch can be closed across each Cf to raise the corner about 100 times while the channel settles. A resistive-sense common-mode loop holds the output common mode at vcm.
 
-Segments are switched at their top plates. A connected segment ties its top plate to the summing node, and a parked one ties it to vcm, so the input sees eight units at every code and a code change moves none of the mixer's DC onto the summing node. The controller decodes the code into segment enables and closes the fast-settle branch during reset, for 255 cycles of the 40 MHz clock after reset, and for a programmed number of cycles after every code change. While its enable input is low it powers the channel down through pd, and it wakes the channel with the same 255-cycle hold as after reset.
+Segments are switched at their top plates. A connected segment ties its top plate to the summing node, and a parked one ties it to vcm, so the input sees eight units at every code and a code change moves none of the mixer's DC onto the summing node. The controller decodes the code into segment enables and closes the fast-settle branch during reset, for 160 cycles of the 40 MHz clock (4.0 us) after reset, and for a programmed number of cycles after every code change. While its enable input is low it powers the channel down through pd, without needing the clock, and it wakes the channel with the same 160-cycle hold as after reset.
 
 Block diagram
 -------------
@@ -55,11 +55,11 @@ Pins
    * - vcm
      - input
      - 0.4 V
-     - output common-mode reference and park level, driven through 100 ohm
+     - output common-mode reference and park level, driven through 100 ohm; in power-down the source must sink the current given below
    * - ibias
      - input
-     - 20 uA into the pin
-     - bias current
+     - 20 uA into the pin, at the pin voltage given below
+     - bias current, from a reference that may stay on in power-down
    * - en1, en2, en4
      - input
      - CMOS, vdd
@@ -76,7 +76,7 @@ Pins
 Controller
 ----------
 
-vga_control runs on the 40 MHz clock. gain_code, settle_cycles and enable are synchronous to it. rst_n asserts asynchronously and releases through a two-stage synchroniser.
+vga_control runs on the 40 MHz clock. gain_code and settle_cycles are synchronous to it. rst_n and enable both assert asynchronously and release through two-stage synchronisers.
 
 .. list-table::
    :header-rows: 1
@@ -96,26 +96,28 @@ vga_control runs on the 40 MHz clock. gain_code, settle_cycles and enable are sy
      - 0 to 3 for 0, 6, 12 and 18 dB, registered on the clock
    * - settle_cycles[7:0]
      - input
-     - hold length in clock cycles, pin-programmed
+     - hold length after a code change in clock cycles, pin-programmed
    * - enable
      - input
-     - low powers the channel down, sampled on every clock edge
+     - low powers the channel down at once, high wakes it through a synchroniser
    * - en1, en2, en4
      - output
      - 000, 100, 110 and 111 for codes 0 to 3
    * - fast
      - output
-     - high during reset, while enable is low, and while the hold counter runs
+     - high during reset, while pd is high, and while the hold counter runs
    * - pd
      - output
      - high during reset and while enable is low, to the channel's pd pin
 
-The code register takes gain_code on every edge, and the enables follow on the next edge. On the edge where the enables change, the hold counter loads the larger of settle_cycles and its remaining count, and fast stays high until the count reaches zero. A change during a hold therefore extends it and never cuts it short, and a count of zero gives no hold. Reset parks every segment (code 0) and holds fast. When reset releases, the counter loads 255 cycles (6.4 us) whatever settle_cycles holds.
+The code register takes gain_code on every edge, and the enables follow on the next edge. On the edge where the enables change, the hold counter loads the larger of settle_cycles and its remaining count, and fast stays high until the count reaches zero. A change during a hold therefore extends it and never cuts it short, and a count of zero gives no hold. Reset parks every segment (code 0) and holds fast.
 
 Power-up, power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-pd is high during reset and while enable is low, and fast is held with it. Power-up after reset and wake-up after enable rises are therefore one sequence, which ends with the same 255-cycle hold. The code register keeps following gain_code while enable is low, so a code can be set while the channel is powered down.
+enable is treated like rst_n. Its fall asserts pd and fast at once, without a clock edge, so the 40 MHz clock may be stopped as soon as enable is low. Its rise is shifted through two flops, and pd is taken from the second, so pd cannot go metastable and an unknown enable gives an unknown pd. enable must come from a glitch-free flop output, because a low pulse longer than the flops' minimum clear width powers the channel down and costs a whole hold.
+
+While pd is high the hold counter waits at its full count, so the hold starts on the edge that lowers pd, whichever of rst_n and enable was released last. Power-up after reset and wake-up after power-down are one sequence and end with the same hold of 160 cycles. The code register and the enables keep following gain_code while enable is low and the clock runs, so a code can be set while the channel is powered down. A code change that reaches the enables on the edge that lowers pd gets the 160-cycle hold alone, and a change one edge later follows the rule above.
 
 .. list-table::
    :header-rows: 1
@@ -130,18 +132,23 @@ pd is high during reset and while enable is low, and fast is held with it. Power
      - high
      - high
      - 000
-     - loads 255
-   * - every edge while enable is low
+     - loads 160
+   * - enable low (asynchronous)
      - high
      - high
      - follow the code
-     - stays at 255
-   * - first edge with enable high, after reset has left the synchroniser
+     - loads 160
+   * - every edge while pd is high
+     - high
+     - high
+     - follow the code
+     - stays at 160
+   * - 2nd edge after enable rises, or 4th after rst_n rises, whichever is later
      - falls
      - high
      - follow the code
-     - counts down from 255
-   * - 255th edge after the last edge that saw reset or enable low
+     - stays at 160
+   * - 160th edge after pd falls
      - low
      - falls
      - follow the code
@@ -149,9 +156,11 @@ pd is high during reset and while enable is low, and fast is held with it. Power
 
 In the channel, pd high pulls pbias to vdd, so every PMOS source is off, pulls cmfb low to turn off the first-stage loads, and pulls both first-stage outputs low, so that the second-stage drivers cannot sink their current into the output hold. Two NMOS switches hold outp and outn on vcm, and a series switch opens the ibias path, so that a chip reference that stays on is not sunk. With fast held, the summing nodes follow the outputs through Rfast, so the input array and Cf rest at their operating points and the channel wakes into them. The Miller capacitors rest about 0.4 V from their operating points and recharge within the hold. The switch drivers stay powered, so the parked plates stay on vcm.
 
-The controller sees enable only on a clock edge, and the hold counts clock edges. The clock must therefore run for pd to follow enable and for the hold to end. A clock stopped during the hold leaves fast high, with the high-pass corner about 100 times higher. A code that reaches the register on the last edge before wake-up changes the enables on the waking edge, and its own hold of settle_cycles outlasts the wake-up hold only when settle_cycles is 255.
+The clock must run from the rise of enable (or of rst_n) until the hold has ended, because pd falls and the hold ends on clock edges. A clock stopped during the hold leaves fast high, with the high-pass corner about 100 times higher.
 
-The controller is taken through the kit's OpenROAD flow by benches/flow.sh with flow/config.mk and flow/constraint.sdc (40 MHz clock, 5 ns input and output delays, 50 fF on en1, en2, en4 and fast, 100 fF on pd). The routed block has 172 cells besides fill, 17 of them flip-flops, on a die of 97.9 by 97.9 um. It is timed on the flow's own extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a derate of 5 % early and late on cells and nets.
+The hold length follows a rule: at least twice the channel's slowest settling after pd falls without an input step, over the four corners, the six crossed corners and the power-up sequence, and long enough that a +0.15 V input common-mode step arriving as enable rises is taken up within it at every corner. The figures behind it are in the design notes, and the settling inside the hold at each corner is in the table of conditions below.
+
+The controller is taken through the kit's OpenROAD flow by benches/flow.sh with flow/config.mk and flow/constraint.sdc (40 MHz clock, 5 ns input and output delays on every port, enable and rst_n included, and 0.1 pF on every output). The routed block has 172 cells besides fill, 17 of them flip-flops, on a die of 97.9 by 97.9 um. It is timed on the flow's own extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a derate of 5 % early and late on cells and nets.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +188,7 @@ The controller is taken through the kit's OpenROAD flow by benches/flow.sh with 
      - none
      - 0 in 9,833 samples
 
-The testbench (tb/vga_channel_tb.sv) drives the controller and the model together. It steps every ordered pair of codes at settle_cycles of 0, 1, 40 and 255, changes the code just before and after a clock edge, during a hold and during reset, and checks the enables, fast and pd against a reference on every cycle, the hold length of each change, and the model's output when fast falls. Its power-down sequences lower enable from a steady code and during a hold, change the code while the channel is powered down, toggle enable on successive edges and close to a clock edge, and assert reset during power-down and together with enable low, released in either order and together. Each wake-up is checked for the full 255-cycle hold whatever settle_cycles holds, and the model's outputs are checked on vcm while pd is high. The reset test (tb/vga_reset_tb.sv) asserts reset at power-up with every input unknown, enable included, during a hold, at and near clock edges, during power-down, together with enable low, and at fixed-seed random times, and counts unknown outputs, pd among them, on both clock edges. These figures come from ``signoff sim signoff/ladrix.toml logic flow --corner tt --out build/datasheet_logic`` on the current design. The cell count and the die are read from the routed database that this run leaves in build/flow.
+The testbench (tb/vga_channel_tb.sv) drives the controller and the model together. It steps every ordered pair of codes at settle_cycles of 0, 1, 40 and 255, changes the code just before and after a clock edge, during a hold and during reset, and checks the enables, fast and pd against a reference on every cycle, the hold length of each change, and the model's output when fast falls. Its power-down sequences lower enable from a steady code and during a hold, lower it while the clock is stopped and raise it before the clock restarts, pulse it low for less than a clock period, change the code while the channel is powered down, toggle enable on successive edges and close to a clock edge, and release reset and enable in either order and together. Each wake-up is checked for the full 160-cycle hold whatever settle_cycles holds, and the model runs with a non-zero OFFSET and CM_ERROR, with both outputs checked to be exactly vcm while pd is high. The reset test (tb/vga_reset_tb.sv) asserts reset at power-up with every input unknown, enable included, during a hold, at and near clock edges, during power-down, together with enable low, and at fixed-seed random times, and counts unknown outputs, pd among them, on both clock edges. A test of the project runs it once more with enable never driven and expects unknown outputs. These figures come from ``signoff sim signoff/ladrix.toml logic flow --corner tt --out build/datasheet_logic`` on the current design. The cell count and the die are read from the routed database that this run leaves in build/flow.
 
 Operating conditions
 --------------------
@@ -225,17 +234,25 @@ The source column says what was simulated. Extracted means that vga_ota, vga_cmf
 
 The table is written by doc/characteristics.py from the runs of ``make datasheet`` on the current design, at the four corners, and is not edited by hand:
 
-- extracted: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability function startup recovery cm_step --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet``
+- extracted: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability function startup startup_enable recovery cm_step --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet``
 - power-down: ``signoff sim signoff/ladrix.toml powerdown --out build/datasheet_powerdown``, extracted, at the corners of its rows (the four corners)
+- controller: ``signoff sim signoff/ladrix.toml logic flow --out build/datasheet_logic``, for the README's results table
 - schematic: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability --schematic --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_schematic``
 - model: ``signoff sim signoff/ladrix.toml model --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_model``
 - mismatch, for the offset and settle rows: ``signoff sim signoff/ladrix.toml offset settle --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_mismatch`` (``make mismatch``), extracted, over the fixed-seed samples of their rows
 
-The offset row gives the worst code's mean and 3 sigma over the samples, the larger of the mean less and plus 3 sigma in magnitude, and the settle row the largest error of any sample after either change. Both leave the minimum out. Where a row has one value for each code, mode or step, the typical column gives their range at tt. The extracted run behind the current table still carried the power-down bench in the same command, before that bench moved to a run of its own, and its power-down figures equal those of the power-down run. The three power-down rows come from the powerdown bench, which runs code 3 through the controller with enable low for 13 us and a chip reference, a kit PMOS mirror from vdd, left on. Its power-down current is the mean of the currents from vdd and from the vcm source over 2 us from 10 us after pd rises. The model's rows compare it with the extracted channel at the same corner, in the model bench's own run of the transistors.
+The offset row gives the worst code's mean and 3 sigma over the samples, the larger of the mean less and plus 3 sigma in magnitude, and the settle row the largest error of any sample after either change. Both leave the minimum out. Where a row has one value for each code, mode or step, the typical column gives their range at tt. The power-down rows come from the powerdown bench, which runs code 3 through the controller with enable low for 13 us, the clock stopped from 0.1 us before enable falls until 0.1 us before it rises, and a chip reference, a kit PMOS mirror from vdd, left on. Its power-down current is the mean current from vdd plus any mean current that the vcm source delivers into the channel, over 2 us from 10 us after pd rises. The current that vcm sinks has already come from vdd, and is given apart. The settling rows count from pd falling until the outputs and summing nodes stay in the start-up bands around their values before power-down, once with a quiet input and once in a second lane whose input common mode rises 0.15 V as enable rises. The wake-up tone starts 1.5 us after the hold ends. The start-up row is given for reset released 1 us after vdd reaches 90 % with enable high, and with enable raised 2 us after reset. The model's rows compare it with the extracted channel at the same corner, in the model bench's own run of the transistors.
 
 .. include:: characteristics.rst
 
 The supply current is the same in both sources, because extraction adds only capacitance.
+
+Conditions at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The voltage that the ibias pin needs with 20 uA flowing in (supply bench), the currents in power-down that the vcm source must take, and the wake-up sequence at each corner, from the extracted and power-down runs above:
+
+.. include:: corners.rst
 
 Typical curves
 --------------
@@ -257,17 +274,24 @@ These three curves are drawn by doc/plots/datasheet.py from the extracted run of
 Real-number model
 -----------------
 
-rtl/vga_channel_model.sv models the channel from its block parameters, with the controller's enables, fast and pd as its inputs, so code changes, the hold and power-down behave as they do on silicon. It runs in Icarus Verilog and in Verilator (with --timing), on its own 50 ps step. Per side, the connected input capacitance Cc is C1A plus C1B, C2 and C4 as en1, en2 and en4 connect them, and the parked segments Cpk stay on the input behind the park switches. The model then follows these equations:
+rtl/vga_channel_model.sv models the channel from its block parameters, with the controller's enables, fast and pd as its inputs, so code changes, the hold and power-down behave as they do on silicon. It runs in Icarus Verilog and in Verilator (with --timing), on its own 50 ps step. On each side the connected input capacitance Cc is C1A plus C1B, C2 and C4 as en1, en2 and en4 connect them, and the parked segments stay on the input behind the park switches. The model follows these equations.
 
-- the input node holds C_INPUT, every unit and its wiring, behind the source's R_SOURCE (500 ohm a side); each connected unit reaches the summing node through R_CONNECT, and each parked unit reaches vcm through R_PARK, both per unit;
-- the OTA is A0 / ((1 + s/wa)(1 + s/wp2)), with wa = 2 pi F_UNITY / A0 and wp2 = 2 pi F_P2, and CF is everything that couples the summing node to the output besides Rf;
-- the loop of input node, segments, summing node and OTA is solved as one closed-loop filter (fifth order), so the in-band gain is Cc over CF, the bandwidth carries the source's pole and the switches, and the 1 MHz phase carries both;
-- Rf is a ladder of RF_PIECES pieces with half of each piece's share of RF_BODY at either end, and C_TAP from its node RF_TAP (counted from the summing node) to the output; the ladder's nodes move by the trapezoidal rule, and Rfast joins the summing node to the output while fast is high, which gives both high-pass corners and the shape of the response around them;
-- a segment that connects brings the charge of its top plate, parked at vcm, so the OTA's offset steps the output by the segment's capacitance over CF times that offset, and the hold removes the step;
-- the outputs sit at vcm plus CM_ERROR, and at DC the differential output is OFFSET;
-- while pd is high the outputs sit at vcm and the summing nodes float on their charge, which Rfast carries to the outputs while fast is held, so the model wakes as the channel does.
+- The input node holds C_INPUT, every unit and its wiring, behind the source's R_SOURCE (500 ohm a side). Each connected unit reaches the summing node through R_CONNECT, and each parked unit reaches vcm through R_PARK.
+- The OTA is A0 / ((1 + s/wa)(1 + s/wp2)), with wa = 2 pi F_UNITY / A0 and wp2 = 2 pi F_P2. CF is everything that couples the summing node to the output besides Rf, and CP is everything else on the summing node.
+- The loop of input node, segments, summing node and OTA is solved as one closed-loop filter, so the in-band gain is Cc over CF, and the bandwidth and the 1 MHz phase carry the source's pole and the switches.
+- Rf is a ladder of RF_PIECES equal pieces with half of each piece's share of RF_BODY at either end, and C_TAP from its node RF_TAP (counted from the summing node) to the output. The ladder's nodes move by the trapezoidal rule, and Rfast joins the summing node to the output while fast is high, which gives both high-pass corners and the shape of the response around them.
+- A segment that connects brings the charge of its top plate, parked at vcm, so the OTA's offset steps the output by the segment's capacitance over CF times that offset, and the hold removes the step.
+- The outputs sit at vcm plus CM_ERROR, and at DC the differential output is OFFSET. While pd is high both outputs sit exactly at vcm and the summing nodes float on their charge, which Rfast carries to the outputs while fast is held, so the model wakes as the channel does.
 
-The model bench (benches/model.py) runs plain decks of the blocks at the corner it is given (benches/model_ota.sp, model_array.sp, model_summing.sp, model_feedback.sp, model_switch.sp) and writes the model's parameters: the OTA's DC gain, gain-bandwidth product and second pole with its channel load, each segment's capacitance from the drawn array, CF and CP from the summing node with every other block on it, C_INPUT from the input node, the switches' resistances, and Rf, its body, its tap and Rfast from DC and AC runs of the feedback block driven from either end. It then runs the model in Icarus and the transistor channel in ngspice (benches/model_channel.sp, the ac bench's lane) and compares the 1 MHz gain and phase, the -3 dB bandwidth and both high-pass corners at every code. The model's own figures come from its own tone runs, with each -3 dB point found by a search on those runs.
+The model bench (benches/model.py) runs five plain decks of the blocks at the corner that it is given, and each deck prints its figures. benches/model_ota.sp runs the OTA open loop inside its channel load and gives A0, the 1 MHz gain, the frequency at which the gain is 9 with its phase, the input capacitance and the output common mode. model_array.sp gives each segment's capacitance and the direct coupling from the input to the summing node, model_summing.sp the summing node's coupling to the output and to everything else and the input node's capacitance, model_feedback.sp Rf, Rf in parallel with Rfast, and the feedback block's capacitance at 10 Hz and 100 MHz driven from its summing-node end, and model_switch.sp the switches' resistances. Each model parameter then follows from these figures by one equation in the script:
+
+- F_UNITY is A0 times the first pole, and the first pole is 1 MHz over the square root of (A0 over the 1 MHz gain) squared less one;
+- F_P2 follows from the phase where the gain is 9, less the first pole's share;
+- RF_BODY and C_TAP follow from the feedback block's capacitance at its two ends and two frequencies, for the drawn ladder of 8 pieces with the tap on its second node, so nothing is fitted;
+- RFAST is Rf in parallel with Rfast, taken back out of Rf;
+- CF is the summing node's coupling to the output plus Rf's high-frequency share, and CP the rest of the summing node with the OTA's input.
+
+The bench then runs the transistor channel in ngspice (benches/model_channel.sp, which includes circuits/vga_channel.spice itself) at every code with fast low and with fast held, and the model in one Icarus run, in which each code plays one period of tones, 40 a decade, in three sweeps (1 to 200 MHz, 2 kHz to 1 MHz, and 0.2 to 10 MHz with fast held). The model's gain at each tone comes from a least-squares fit, and its -3 dB points are interpolated in dB against log frequency between tones at most 15 % apart, which errs by under 0.5 % on a one- or two-pole corner. The two are compared on the 1 MHz gain and phase, the -3 dB bandwidth and both high-pass corners at every code.
 
 The parameters below come from the model run of ``make datasheet`` above (build/datasheet_model) and are written into the table by doc/characteristics.py.
 
@@ -319,9 +343,9 @@ When the mixer turns on, the input common mode steps from 0 to 0.6 V. At code 3 
 Powering down between packets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-802.11a allows 16 us (SIFS) between the end of a transmission and the next reception. The receive channels can be powered down while the station transmits, by holding enable low, and woken by raising enable when the transmission ends. The wake-up row allows 8 us from enable rising until the outputs and summing nodes have settled and fast has fallen, which leaves half of the 16 us to the rest of the receiver. The gain code for the next reception can be set while the channel is powered down.
+802.11a allows 16 us (SIFS) between the end of a transmission and the next reception. The receive channels can be powered down while the station transmits, by holding enable low, and woken by raising enable when the transmission ends. The wake-up row allows 8 us from enable rising until the outputs and summing nodes have settled and fast has fallen. The channel wakes in about 4 us, the hold and the two synchroniser edges, which leaves three quarters of the 16 us to the rest of the receiver. The gain code for the next reception can be set while the channel is powered down.
 
-The 40 MHz clock must run from the edge on which enable rises until the 255-cycle hold has ended, and the chip reference can stay on, because pd opens the ibias path. The mixer's common mode should reach its receive level early in the hold, because once the hold ends only Rf takes up a common-mode step (see the first note). The power-down current is set by leakage. Its rows hold it to 1 uA at tt and 10 uA at every corner, and the measured figures are in the table above.
+The clock may stop once enable is low, and must run from the rise of enable until the 160-cycle hold has ended. The chip reference can stay on, because pd opens the ibias path. The vcm source must sink the current given in the table of conditions at each corner, which the off output sources leak through the output hold. The mixer's common mode must reach its receive level before enable rises. The hold takes up a +0.15 V common-mode step that arrives as enable rises at every corner, but at slow_cold a +0.3 V step is not taken up within it, and a +0.6 V step (a mixer turned on with the channel) latches the outputs at 0.6 V until the next power-down or reset (design notes). The power-down current is set by leakage. Its rows hold it to 1 uA at tt and 10 uA at every corner, and the measured figures are in the table above.
 
 Recovery from overload
 ~~~~~~~~~~~~~~~~~~~~~~

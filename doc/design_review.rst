@@ -15,8 +15,8 @@ The plan was reviewed before any circuit existed, against the specification and 
    * - 1
      - Start-up at slow_cold with a short hold or a programmed count of zero: the summing nodes start at 0 V and their common mode decays only through Rf (61 to 100 us), against 20 us.
      - serious
-     - The controller holds the fast-settle branch for a fixed 255 cycles (6.4 us) after reset, whatever settle_cycles holds. Rfast is 200 kohm.
-     - startup row at every corner, from 0 V with settle_cycles of 0; the controller testbench checks the 255-cycle hold
+     - The controller holds the fast-settle branch for a fixed hold after reset, whatever settle_cycles holds: 255 cycles at first, one hold of 160 cycles (4.0 us) for power-up and wake-up since line 51. Rfast is 200 kohm.
+     - startup and startup_enable rows at every corner, from 0 V with settle_cycles of 0; the controller testbench checks the hold
    * - 2
      - The summing-node capacitance Cp was budgeted at 0.8 pF, but the input pair alone adds 1 to 2.4 pF, so code 3 loses its 10 MHz bandwidth at slow_hot.
      - serious
@@ -242,3 +242,93 @@ The third release was read as a design review: circuits, layout scripts with the
      - minor
      - Both margins measured in both modes.
      - not built yet: the narrow-channel mode (signoff/pending)
+
+Review of the fourth release, part one, and of the revised power-down plan
+-------------------------------------------------------------------------
+
+The first part of the fourth release was read as a design review (the power-down devices, the tap capacitor, the ibias gate, the two changed layout scripts, the power-down bench, the controller and its benches, the model and its bench, the flow, the tests and the documents), with probe runs at single corners. The revised power-down plan and the plan for the model bench were then read against the built design. The lines below are numbered on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The README has no table of results, and its text points to tables that were deleted.
+     - serious
+     - The README opens with what the IP is, its block diagram and a results table of every row with its limit, worst figure, corner and margin, written by doc/characteristics.py from the runs of make datasheet, naming the commit that they simulated.
+     - tests/test_characteristics.py (every row of the configuration, the worst in both orders, a missing row or corner fails)
+   * - 42
+     - The power-down figure subtracts the current that the output clamps push into vcm from the vdd current (2.99 uA read for 4.06 uA drawn at fast_hot), and no document says that vcm must sink current.
+     - serious
+     - The row is the vdd current plus what vcm delivers, and the current that vcm sinks is printed apart and given at each corner in the datasheet as a condition on the vcm source.
+     - rows pd_current_typical and pd_current; the post script's test with a sinking vcm source; the datasheet's table of conditions
+   * - 43
+     - enable reaches the pd, fast and count flops without a synchroniser, and an unknown enable reads as high.
+     - serious
+     - enable is shifted through two flops, enable itself rather than a constant, and pd is taken from the second.
+     - logic bench (logic_bench row); reset test; the reset test's own test with enable never driven
+   * - 44
+     - pd follows enable only on clock edges, so a receiver that stops the clock as it lowers enable leaves the channel on.
+     - serious
+     - enable's fall asserts pd and fast asynchronously, and its release is synchronised and timed as a recovery and removal check.
+     - logic bench and controller testbench with the clock stopped; the powerdown bench, whose clock stops before enable falls; flow rows
+   * - 45
+     - In power-down the model puts its outputs at vcm plus CM_ERROR while the channel clamps them to vcm, and the testbench checks it only with CM_ERROR at zero.
+     - moderate
+     - Both outputs exactly on vcm while pd is high; the logic bench runs the model with OFFSET of 10 mV and CM_ERROR of 5 mV.
+     - logic bench
+   * - 46
+     - The model bench is 858 lines of netlist parsing, nodal solving, fitting and searching, and what the model computes cannot be read in one place.
+     - serious
+     - Five plain block decks print the figures, each model parameter follows from them by one equation in a script of under 300 lines, Rf is the drawn ladder of 8 pieces with its tap, and one Icarus run sweeps every frequency.
+     - model rows at every corner; the planted fault fast_gate_on_pd; tests/test_model_bench.py
+   * - 47
+     - The wake-up figure is the end of the 255-cycle hold by construction, while the channel settles within 0.26 to 0.84 us.
+     - moderate
+     - The powerdown bench prints the channel's own settling after pd falls, and the hold is sized by the rule of line 51.
+     - row pd_settle (at most half the hold) and row wakeup
+   * - 48
+     - The ibias transmission gate drops 139 mV at slow_cold, and its comment names the wrong node.
+     - minor
+     - The gate is widened so that the pin needs less than 0.6 V at slow_cold, its comment names the pin, and the datasheet gives the pin voltage at each corner.
+     - the supply bench's ibias_pin_v figure; the datasheet's table of conditions
+   * - 49
+     - The characteristics generator types its limits, shows none for the model rows, and drops a model figure that is missing at every corner.
+     - minor
+     - Limits are read from the configurations, and a figure missing at one corner or at all of them fails the generator.
+     - tests/test_characteristics.py
+   * - 50
+     - In the drawn OTA the two mid pull-down devices are not mirrored, and in the CMFB the hold devices reach outn on Metal2 and outp on Metal3.
+     - minor
+     - Both mirrored about the block's axis, on the same layers; the design notes give each half's extracted node capacitances.
+     - DRC and LVS of vga_ota and vga_cmfb; tests of the built GDS; design notes
+   * - 51
+     - Twice the slowest settling was taken from steady power-downs only, and an input common-mode step at enable's rise was not run: +0.15 V takes 3.2 us at slow_cold, +0.3 V 6.1 us, and +0.6 V latches the outputs.
+     - serious
+     - One hold of 160 cycles (4.0 us), sized by the rule: at least twice the slowest settling without a step over the corners, the crossings and the power-up sequence (1.54 us), and long enough for a +0.15 V step at enable's rise at every corner (3.08 us at slow_cold). The mixer's common mode must reach its receive level before enable rises.
+     - row pd_step_settle (the step lane, within the hold); design notes for the sizing runs and the +0.3 and +0.6 V steps
+   * - 52
+     - With separate power-up and wake-up holds the hold after reset depends on whether rst_n or enable was released last.
+     - serious
+     - One hold length, loaded on the edge that lowers pd whichever release came last.
+     - row startup_enable; logic bench with both release orders and together
+   * - 53
+     - The power-down bench's tone returns at a fixed time, so a shorter hold leaves the gain's fit window partly without input.
+     - moderate
+     - The tone starts 1.5 us after the hold ends, and the post script refuses a tone outside 1.3 to 1.7 us after the hold or a fit window whose input is not the steady burst's.
+     - row wakeup_gain; the post script's tests
+   * - 54
+     - A synchroniser that shifts in a constant 1 leaves pd known when enable is unknown.
+     - moderate
+     - enable itself is shifted in.
+     - reset test's own test with enable never driven
+   * - 55
+     - Adding the magnitudes of the vdd and vcm currents counts the clamps' current twice.
+     - minor
+     - The vdd current plus only what vcm delivers.
+     - rows pd_current_typical and pd_current; the post script's test
