@@ -373,8 +373,11 @@ for name, index in (("outp", 1), ("outn", 2)):
     wire("Metal3", [(stack[0], block_bottom), stack])
 
 # power-down: the output holds share their vcm diffusion, and the cmfb pull-down sits beside them
+# The holds sit centred between the two output trunks, so that each drain steps out to its own trunk
+# on the same layers and the two routes are mirror images.
 HOLD_W, OFF_W = 1.0, 0.5
-hold_x, hold_y = core_left - 0.9, 5.0
+hold_axis = (plate_stacks["outn"][0] + plate_stacks["outp"][0]) / 2
+hold_x, hold_y = hold_axis - 0.66, 5.0
 off_x = hold_x + 2 * 0.51 + 0.30 + 1.0
 hold_top = hold_y + HOLD_W
 place("nmos", {"w": um(2 * HOLD_W), "l": "0.13u", "ng": 2}, hold_x, hold_y)
@@ -396,18 +399,15 @@ via2(off_gate, pd_y)
 wire("Metal3", [(off_gate, pd_y), (vcm_edge, pd_y)])
 
 hold_ring = ring(hold_x - 1.0, hold_y - 1.6, off_x + 0.81 + 1.0, pd_y + 0.8, "ptap1")
-box("Metal1", hold_ring[0] + 1.0, nmos_ring[1], hold_ring[0] + 1.4, hold_ring[1])
+box("Metal1", hold_ring[0] - 0.2, nmos_ring[1], hold_ring[0] + 0.2, hold_ring[1])
 
-# outn on Metal2 to its trunk, outp on Metal3 to its trunk
-out_y = {"outn": hold_y + 0.3, "outp": hold_y + 0.7}
-strip_via1(hold_strips[0], out_y["outn"])
-box("Metal2", plate_stacks["outn"][0], out_y["outn"] - 0.145, hold_strips[0] + 0.145, out_y["outn"] + 0.145)
-via2(plate_stacks["outn"][0], out_y["outn"])
-strip_via1(hold_strips[2], out_y["outp"])
-strip_via2(hold_strips[2], out_y["outp"])
-# the Metal2 pad between the two cuts is stretched to the minimum area
-box("Metal2", hold_strips[2] - 0.145, out_y["outp"] - 0.26, hold_strips[2] + 0.145, out_y["outp"] + 0.26)
-wire("Metal3", [(hold_strips[2], out_y["outp"]), (plate_stacks["outp"][0], out_y["outp"])])
+# each output drain out to its trunk on Metal2
+out_y = hold_y + 0.5
+for name, strip in (("outn", hold_strips[0]), ("outp", hold_strips[2])):
+    trunk = plate_stacks[name][0]
+    strip_via1(strip, out_y)
+    box("Metal2", min(strip, trunk) - 0.145, out_y - 0.145, max(strip, trunk) + 0.145, out_y + 0.145)
+    via2(trunk, out_y)
 
 # vcm from the shared strip on Metal4 to the pair's gate wire
 vcm_y = hold_y - 1.0

@@ -234,20 +234,19 @@ vias(1.75, 48.55, "Metal1", "Metal5")
 box("Metal5", -0.5, BOTTOM, 0.5, 48.7)
 box("Metal5", -0.5, 48.405, 1.895, 48.695)
 
-# power-down pulls on the first-stage outputs, one at each end of the load row
-# The left one takes mid_p from the bus below it; the right one reaches the mid_n bus above it, so its
-# strap turns down.
+# power-down pulls on the first-stage outputs, mirrored below the ends of the load row
+# Each drain rises to the cross-coupled pair's mid line, which is the one mid track drawn alike on
+# both halves, so the two pulls load mid_p and mid_n equally.
 PD_Y = 49.5
-for x, strap_up, mid_y in ((-14.38, True, 44.5), (13.57, False, 46.35)):
-    pull = Mos("nmos", 0.5, 0.13, 1, x, 45.3)
-    inner, outer = (1, 0) if strap_up else (0, 1)
-    drain = pull.strips[inner]
-    low, high = sorted((mid_y, 45.55))
-    box("Metal1", drain - 0.08, low, drain + 0.08, high)
-    vias(drain, mid_y, "Metal1", "Metal2")
-    ring_edge = -15.6 if strap_up else 15.6
-    box("Metal1", ring_edge, 45.4, pull.strips[outer] + (0.08 if strap_up else -0.08), 45.7)
-    gate_y = pull.strap(0, 0, strap_up)
+PULL_X, PULL_Y = 13.57, 40.0
+for sign in (-1, 1):
+    x = PULL_X if sign > 0 else -PULL_X - 0.81
+    pull = Mos("nmos", 0.5, 0.13, 1, x, PULL_Y)
+    drain, source = pull.strips if sign > 0 else pull.strips[::-1]
+    box("Metal1", drain - 0.08, PULL_Y + 0.25, drain + 0.08, 41.8)
+    vias(drain, 41.8, "Metal1", "Metal2")
+    box("Metal1", sign * 15.6, PULL_Y + 0.1, source - sign * 0.08, PULL_Y + 0.4)
+    gate_y = pull.strap(0, 0, False)
     gate = pull.gates[0]
     box("Metal1", gate - 0.15, gate_y - 0.17, gate + 0.15, gate_y + 0.17)
     vias(gate, gate_y, "Metal1", "Metal3")
