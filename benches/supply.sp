@@ -1,4 +1,4 @@
-Ladrix supply: mean current from vdd at code 3, zero input
+Ladrix supply: mean current from vdd and the ibias pin voltage at code 3, zero input
 .include ../circuits/vga_channel.spice
 .param vdd=1.2
 
@@ -16,10 +16,15 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
-save vsupply#branch
+save vsupply#branch ibias
 tran 10n 2u
 meas tran supply_a avg vsupply#branch from=1u to=2u
 let supply_ma = -supply_a*1e3
 echo supply_ma = $&supply_ma
+
+* the pin's voltage with the bench current in, which the chip reference must leave headroom for
+meas tran ibias_pin avg v(ibias) from=1u to=2u
+let ibias_pin_v = ibias_pin
+echo ibias_pin_v = $&ibias_pin_v
 .endc
 .end
