@@ -279,3 +279,67 @@ Wake-up check of the logic bench
 --------------------------------
 
 Once the model let the summing nodes float on their charge in power-down, the logic bench failed 54 of its wake-up checks (`bash benches/logic.sh` at commit a43606f). Its tracking still let the summing node's charge relax with Rf times Cf while pd was high, but with the loop off the resistors charge the whole capacitance on the node (the connected array, Cp and Cf), about 1 us at code 3. With that time constant two checks still failed, after 50 ns of power-down at code 3, by 0.45 mV against an allowance of 0.41 mV. For the few nanoseconds in which the model's output rises on waking, Rf and Rfast still charge the summing node as in power-down, which the tracking leaves out. The output is now judged 8 cycles after waking, when that charge has decayed to about a third, and the bench gives 0 failures in 46,862 checks.
+
+Mirrored power-down devices and the ibias pin
+---------------------------------------------
+
+The first drawn power-down devices were not symmetric. In the OTA the pull-down on mid_p took its drain down to the load row's mid_p bus and turned its gate strap up, while the one on mid_n reached the mid_n bus above it and turned its strap down. In the CMFB the hold on outn reached its trunk on Metal2 and the hold on outp on Metal3. Both are now drawn as mirror images. The OTA's two pulls sit below the ends of the load row, with their gate straps down, and take their drains up to the cross-coupled pair's mid lines, which are drawn alike on both halves. The CMFB's holds sit centred between the outn and outp trunks, and each drain steps out to its own trunk on Metal2. The stretched Metal2 pad of the former outp stack is gone. tests/test_layout_ota.py and tests/test_layout_cmfb.py check the built GDS, and both checks fail on the layout of commit 7fc3322.
+
+The capacitance of each node below is the sum of the wiring capacitors on it in build/extracted/vga_ota.spice and vga_cmfb.spice, written by `make extracted` at commit 7fc3322 (before) and 35efbe7 (after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Node
+     - Before
+     - After
+   * - vga_ota
+     - mid_p
+     - 117.21 fF
+     - 117.38 fF
+   * - vga_ota
+     - mid_n
+     - 116.40 fF
+     - 116.51 fF
+   * - vga_ota
+     - outp
+     - 89.40 fF
+     - 89.40 fF
+   * - vga_ota
+     - outn
+     - 89.44 fF
+     - 89.44 fF
+   * - vga_cmfb
+     - outp
+     - 15.56 fF
+     - 15.43 fF
+   * - vga_cmfb
+     - outn
+     - 13.29 fF
+     - 12.99 fF
+
+The mirrored devices moved each node by at most 0.30 fF, and the differences between the halves are set elsewhere. In the OTA mid_p couples 14.59 fF to vss against 12.96 fF for mid_n, and the load row's mid_p bus runs 0.65 um from the row's vss bus where the mid_n bus runs 2.5 um from it. mid_n couples 1.00 fF to pd against 0.24 fF for mid_p, mostly because the pd line runs on from the pulls to the pd pin on the mid_n side. With the line cut at the right pull-down in a scratch copy (not kept), pd to mid_n fell to 0.49 fF. In the CMFB outp's trunk rises 13.8 um further, to the upper bypass capacitor, and outp couples 7.75 fF to vss against 6.41 fF for outn. The coupling from outp to outn fell from 4.64 to 4.48 fF, because the outn hold no longer runs under the outp trunk. The vcm and pd leads cross the outp trunk only (0.34 against 0.26 fF to vcm, 0.10 against 0.02 fF to pd). Both blocks passed DRC, LVS and their rows at commit 7d7271a (`signoff run signoff/vga_ota.toml` and `signoff run signoff/vga_cmfb.toml`), with a worst bandwidth of 16.55 MHz at slow_hot and a worst common-mode phase margin of 63.8 deg at fast_hot.
+
+The ibias pin sat 139 mV above the mirror gate at slow_cold. The mirror gate (the node named reference) sits at 0.516 V there, and it is the source of the transmission gate's NMOS, which therefore sees only 0.56 V from gate to source. In scratch runs of the supply bench at slow_cold with the gate resized (not kept), widening the PMOS with the 4 um NMOS lowered the pin by about 25 mV for each doubling (0.628 V at 16 um, 0.605 V at 32 um), while widening the NMOS to 64 um with the 8 um PMOS lowered it to 0.536 V. With the wide NMOS a 32 um PMOS lowers the pin by under 1 mV more, so the PMOS keeps its 8 um and its load on the pd input. The model treats a wide single finger differently (one 32 um PMOS finger put the pin at 0.763 V where eight 4 um fingers gave 0.605 V), so both devices are given in 4 um fingers. The supply bench prints the pin's voltage as ibias_pin_v (`signoff sim signoff/ladrix.toml supply --corner tt,slow_cold,slow_hot,fast_hot`, the former gate at commit 35efbe7 with the deck of 7d7271a, and the new gate at 7d7271a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 4 um NMOS, 8 um PMOS
+     - 64 um NMOS, 8 um PMOS
+   * - tt
+     - 0.485 V
+     - 0.473 V
+   * - slow_cold
+     - 0.655 V
+     - 0.536 V
+   * - slow_hot
+     - 0.565 V
+     - 0.524 V
+   * - fast_hot
+     - 0.436 V
+     - 0.430 V
+
+The wider NMOS leaks more while the gate is off in power-down, and the power-down current rose from 0.0165 to 0.019 uA at tt and from 2.99 to 3.56 uA at fast_hot (`signoff sim signoff/ladrix.toml powerdown --corner tt` and `--corner fast_hot`, at commit 35efbe7 and 7d7271a), against 1 and 10 uA. At 7d7271a slow_cold gave 0.0062 uA and slow_hot 0.44 uA, and the wake-up gain stayed within 0.0004 dB at all four corners.
