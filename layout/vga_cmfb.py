@@ -74,12 +74,6 @@ def strip_via1(x, y):
     box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
-def strip_via2(x, y):
-    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    box("Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
 def wire(name, points, width=WIRE):
     path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
     top.shapes(layer[name]).insert(path)

@@ -235,8 +235,8 @@ box("Metal5", -0.5, BOTTOM, 0.5, 48.7)
 box("Metal5", -0.5, 48.405, 1.895, 48.695)
 
 # power-down pulls on the first-stage outputs, mirrored below the ends of the load row
-# Each drain rises to the cross-coupled pair's mid line, which is the one mid track drawn alike on
-# both halves, so the two pulls load mid_p and mid_n equally.
+# Each drain rises to the cross-coupled pair's mid line, which is drawn alike on both halves, so the
+# two pulls load mid_p and mid_n equally.
 PD_Y = 49.5
 PULL_X, PULL_Y = 13.57, 40.0
 for sign in (-1, 1):
