@@ -245,7 +245,7 @@ The first power-down bench judged the wake-up until the tone returned, and the o
 
 The first drawn pd devices of the OTA failed LVS and DRC. The pulls' source Metal1 stopped 0.01 um short of the ptap ring, which left them unconnected and made an M1.b notch, and the gate strap's Metal1 pad was under the 0.09 um2 of M1.d. The pads now overlap the ring bar and are larger. In the CMFB the Metal2 pad between the cuts of the outp stack was under the 0.144 um2 of M2.d and is now 0.29 by 0.52 um.
 
-A single NMOS could not open the ibias path. At slow_cold the pin sits at 0.65 V, where an NMOS with its gate at vdd has almost no overdrive, so the path is a transmission gate (4 um NMOS, 8 um PMOS) and the PMOS carries most of the current there.
+A single NMOS could not open the ibias path. At slow_cold its source, the mirror gate, sits at 0.52 V and the pin at 0.65 V, so an NMOS with its gate at vdd had little overdrive, and the path was made a transmission gate (4 um NMOS, 8 um PMOS) with the PMOS carrying most of the current. The entry on the ibias pin below widens the NMOS to bring the pin under 0.6 V.
 
 With pd high during reset the channel is powered only from the reset's release, 1 us after vdd reaches 90 %, so start-up rose from 0.75 us to 1.58 to 2.53 us over the four corners (`signoff sim signoff/ladrix.toml startup recovery --corner tt,slow_cold,slow_hot,fast_hot` at commit a85073d) against 20 us.
 
