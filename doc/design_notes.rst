@@ -429,3 +429,46 @@ The ibias pin sat 139 mV above the mirror gate at slow_cold. The mirror gate (th
      - 0.430 V
 
 The wider NMOS leaks more while the gate is off in power-down, and the power-down current rose from 0.0165 to 0.019 uA at tt and from 2.99 to 3.56 uA at fast_hot (`signoff sim signoff/ladrix.toml powerdown --corner tt` and `--corner fast_hot`, at commit 35efbe7 and 7d7271a), against 1 and 10 uA. At 7d7271a slow_cold gave 0.0062 uA and slow_hot 0.44 uA, and the wake-up gain stayed within 0.0004 dB at all four corners.
+
+Hold length for power-up and wake-up
+------------------------------------
+
+The 255-cycle hold after reset and wake-up was sized by hand, and the wake-up figure was the hold's end by construction. The hold is now one length for both, 160 cycles (4.0 us), sized by the rule of the architecture's power-down section: at least twice the slowest settling after pd falls without an input step, over the four corners, the six crossed corners and the power-up sequence, and long enough that a +0.15 V input common-mode step arriving as enable rises is taken up within it at every corner. Settling counts from pd falling until the outputs and summing nodes stay in the start-up bands. The figures below were run with the 160-cycle hold before the controller's commit, with a copy of the controller built outside the project that lowered pd and ended the hold on the same edges as the committed one (two edges after enable rises, four after reset, 160 after pd falls): `signoff sim signoff/ladrix.toml powerdown --corner CORNER` and `startup startup_enable` at the four corners, and `signoff sim benches/crossed.toml powerdown startup startup_enable --corner` at the six crossings, all at commit d7c1ff3 with the three drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling after pd falls (us)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - worst crossing
+   * - after a steady power-down, quiet input
+     - 0.73
+     - 0.97
+     - 0.84
+     - 0.62
+     - 0.88 (slow_cold_bcs)
+   * - at power-up, enable high
+     - 0.67
+     - 1.48
+     - 0.82
+     - 0.50
+     - 1.19 (slow_cold_bcs)
+   * - at power-up, enable raised 2 us after reset
+     - 0.69
+     - 1.54
+     - 0.83
+     - 0.51
+     - 1.26 (slow_cold_bcs)
+   * - after a steady power-down, +0.15 V input step as enable rises
+     - 1.62
+     - 3.08
+     - 2.05
+     - 1.28
+     - 2.04 (slow_cold_bcs)
+
+Twice the slowest settling without a step is 3.08 us (power-up at slow_cold), and the step takes 3.08 us at slow_cold, so the hold must be at least 124 cycles. 160 cycles leaves 0.92 us of margin on the step and a wake-up of 4.04 us from enable's rise, a quarter of the 16 us that 802.11a allows between packets. The powerdown bench's rows hold the quiet settling to half the hold and the step lane's to the hold, at every corner.
+
+Larger steps at slow_cold were run in the same lane (`signoff sim signoff/ladrix.toml powerdown --corner slow_cold --at step=0.3,0.6`, same commit and controller). A +0.3 V step lifts the summing nodes' common mode to 0.83 V, where the input pair loses its headroom. The hold brings them back to 0.56 V, but the output common mode is still at 0.51 V when the hold ends, and only Rf moves it after that: 0.512 V and 0.561 V on the summing nodes 14.6 us after the hold, outside the bands, so the post script refused the run. A +0.6 V step, a mixer turned on together with the channel, lifts the summing nodes to 0.88 V and leaves the outputs latched at a common mode of 0.60 V, with the summing nodes rising again to 0.69 V after the hold, until the next power-down or reset. The mixer's common mode must therefore reach its receive level before enable rises, as the datasheet says.
