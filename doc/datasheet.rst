@@ -283,13 +283,13 @@ rtl/vga_channel_model.sv models the channel from its block parameters, with the 
 - A segment that connects brings the charge of its top plate, parked at vcm, so the OTA's offset steps the output by the segment's capacitance over CF times that offset, and the hold removes the step.
 - The outputs sit at vcm plus CM_ERROR, and at DC the differential output is OFFSET. While pd is high both outputs sit exactly at vcm and the summing nodes float on their charge, which Rfast carries to the outputs while fast is held, so the model wakes as the channel does.
 
-The model bench (benches/model.py) runs five plain decks of the blocks at the corner that it is given, and each deck prints its figures. benches/model_ota.sp runs the OTA open loop inside its channel load and gives A0, the 1 MHz gain, the frequency at which the gain is 9 with its phase, the input capacitance and the output common mode. model_array.sp gives each segment's capacitance and the direct coupling from the input to the summing node, model_summing.sp the summing node's coupling to the output and to everything else and the input node's capacitance, model_feedback.sp Rf, Rf in parallel with Rfast, and the feedback block's capacitance at 10 Hz and 100 MHz driven from its summing-node end, and model_switch.sp the switches' resistances. Each model parameter then follows from these figures by one equation in the script:
+The model bench (benches/model.py) runs five plain decks of the blocks at the corner that it is given, and each deck prints its figures. benches/model_ota.sp runs the OTA open loop inside its channel load and gives A0, the 1 MHz gain, the frequency at which the gain is 9 with its phase, the input capacitance and the output common mode. model_array.sp gives each segment's capacitance and the direct coupling from the input to the summing node, model_summing.sp the summing node's coupling to the output and to everything else and the input node's capacitance, model_feedback.sp Rf, Rf in parallel with Rfast, and the feedback block's capacitance at 10 Hz and 100 MHz driven from its summing-node end, and model_switch.sp the switches' resistances. Each model parameter then follows from these figures by one equation in the script.
 
-- F_UNITY is A0 times the first pole, and the first pole is 1 MHz over the square root of (A0 over the 1 MHz gain) squared less one;
-- F_P2 follows from the phase where the gain is 9, less the first pole's share;
-- RF_BODY and C_TAP follow from the feedback block's capacitance at its two ends and two frequencies, for the drawn ladder of 8 pieces with the tap on its second node, so nothing is fitted;
-- RFAST is Rf in parallel with Rfast, taken back out of Rf;
-- CF is the summing node's coupling to the output plus Rf's high-frequency share, and CP the rest of the summing node with the OTA's input.
+- F_UNITY is A0 times the first pole, and the first pole is 1 MHz divided by the square root of one less than the square of A0 over the 1 MHz gain.
+- F_P2 is the frequency at which the gain is 9, divided by the tangent of the phase there that the first pole leaves over.
+- RF_BODY and C_TAP follow from the feedback block's capacitance at its two ends and two frequencies, for the drawn ladder of 8 pieces with the tap on its second node, so nothing is fitted.
+- RFAST is found from the measured parallel resistance of Rf and Rfast, with Rf taken back out.
+- CF is the summing node's coupling to the output plus Rf's high-frequency share, and CP is the rest of the summing node together with the OTA's input.
 
 The bench then runs the transistor channel in ngspice (benches/model_channel.sp, which includes circuits/vga_channel.spice itself) at every code with fast low and with fast held, and the model in one Icarus run, in which each code plays one period of tones, 40 a decade, in three sweeps (1 to 200 MHz, 2 kHz to 1 MHz, and 0.2 to 10 MHz with fast held). The model's gain at each tone comes from a least-squares fit, and its -3 dB points are interpolated in dB against log frequency between tones at most 15 % apart, which errs by under 0.5 % on a one- or two-pole corner. The two are compared on the 1 MHz gain and phase, the -3 dB bandwidth and both high-pass corners at every code.
 
