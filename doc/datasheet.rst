@@ -286,7 +286,7 @@ rtl/vga_channel_model.sv models the channel from its block parameters, with the 
 The model bench (benches/model.py) runs five plain decks of the blocks at the corner that it is given, and each deck prints its figures. benches/model_ota.sp runs the OTA open loop inside its channel load and gives A0, the 1 MHz gain, the frequency at which the gain is 9 with its phase, the input capacitance and the output common mode. model_array.sp gives each segment's capacitance and the direct coupling from the input to the summing node, model_summing.sp the summing node's coupling to the output and to everything else and the input node's capacitance, model_feedback.sp Rf, Rf in parallel with Rfast, and the feedback block's capacitance at 10 Hz and 100 MHz driven from its summing-node end, and model_switch.sp the switches' resistances. Each model parameter then follows from these figures by one equation in the script.
 
 - F_UNITY is A0 times the first pole, and the first pole is 1 MHz divided by the square root of one less than the square of A0 over the 1 MHz gain.
-- F_P2 is the frequency at which the gain is 9, divided by the tangent of the phase there that the first pole leaves over.
+- F_P2 is the frequency at which the gain is 9, divided by the tangent of the phase lag there less the first pole's lag.
 - RF_BODY and C_TAP follow from the feedback block's capacitance at its two ends and two frequencies, for the drawn ladder of 8 pieces with the tap on its second node, so nothing is fitted.
 - RFAST is found from the measured parallel resistance of Rf and Rfast, with Rf taken back out.
 - CF is the summing node's coupling to the output plus Rf's high-frequency share, and CP is the rest of the summing node together with the OTA's input.
