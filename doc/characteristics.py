@@ -411,7 +411,7 @@ def render_model(runs):
 # conditions of use that the datasheet gives at each corner, one column a corner
 CORNER_FIGURES = [
     ("ibias pin voltage at 20 uA (V)", Figure("extracted", "supply", "ibias_pin_v", 1), 3),
-    ("Current from vdd and vcm in power-down (uA)", Figure("powerdown", "powerdown", "pd_current_ua", 1), 4),
+    ("Supply current in power-down, vdd and what vcm delivers (uA)", Figure("powerdown", "powerdown", "pd_current_ua", 1), 4),
     ("Current sunk by vcm in power-down (uA)", Figure("powerdown", "powerdown", "vcm_sink_ua", 1), 4),
     ("Wake-up hold, pd falling to fast falling (us)", Figure("powerdown", "powerdown", "hold_us", 1), 3),
     ("Settling after pd falls (us)", Figure("powerdown", "powerdown", "settle_us", 1), 3),
