@@ -297,7 +297,7 @@ The parameters below come from the model run of ``make datasheet`` above (build/
 
 .. include:: model_parameters.rst
 
-OFFSET is below 0.1 uV at every corner, because the runs have no mismatch. The model's distance from the transistors on each compared figure is in the electrical characteristics above, every one within its row.
+OFFSET is below 0.3 uV at every corner, because the runs have no mismatch. The model's distance from the transistors on each compared figure is in the electrical characteristics above, every one within its row.
 
 Drawn blocks
 ------------
