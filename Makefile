@@ -1,7 +1,7 @@
 CONFIG := signoff/ladrix.toml
 # the drawn blocks' own configurations first, then the channel's
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
-BENCHES := ac noise hd3 offset settle supply function stability startup startup_enable recovery cm_step powerdown model logic flow
+BENCHES := ac noise hd3 offset settle supply function stability startup startup_enable recovery cm_step powerdown pd_step model logic flow
 JOBS ?= $(shell nproc)
 TYPICAL := build/typical
 
@@ -36,14 +36,14 @@ build/gds/%.gds: layout/%.py
 # controller's benches and the overload record
 CORNERS := tt,slow_cold,slow_hot,fast_hot
 
-# The power-down bench runs at its rows' own corners, because --corner would also hold the
+# The power-down benches run at their rows' own corners, because --corner would also hold the
 # typical-only row to its 1 uA at the other corners.
 datasheet: rtl extracted overload mismatch
 	git describe --always --dirty > build/datasheet.commit
 	signoff sim $(CONFIG) ac noise hd3 supply stability function startup startup_enable recovery cm_step --corner $(CORNERS) -j $(JOBS) --out build/datasheet
 	signoff sim $(CONFIG) ac noise hd3 supply stability --schematic --corner $(CORNERS) -j $(JOBS) --out build/datasheet_schematic
 	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(JOBS) --out build/datasheet_model
-	signoff sim $(CONFIG) powerdown -j $(JOBS) --out build/datasheet_powerdown
+	signoff sim $(CONFIG) powerdown pd_step -j $(JOBS) --out build/datasheet_powerdown
 	signoff sim $(CONFIG) logic flow -j $(JOBS) --out build/datasheet_logic
 	python3 doc/plots/datasheet.py
 	python3 doc/characteristics.py
@@ -87,7 +87,7 @@ signoff: rtl extracted
 
 # crossings of the corners, outside CI, on the extracted blocks
 CROSSED := slow_hot_high,fast_cold_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs,fast_cold_wcs
-CROSSED_BENCHES := ac noise hd3 supply stability cm_step startup startup_enable recovery powerdown
+CROSSED_BENCHES := ac noise hd3 supply stability cm_step startup startup_enable recovery powerdown pd_step
 
 crossed: rtl extracted
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed

@@ -75,13 +75,12 @@ def currents(table, start, stop):
     return drawn + max(delivered, 0.0), max(-delivered, 0.0)
 
 
-def channel_signals(table, prefix=""):
-    outp, outn = table[f"v({prefix}outp)"], table[f"v({prefix}outn)"]
-    summing = prefix.replace("step_", "xstep.") if prefix else "xdut."
+def channel_signals(table):
+    outp, outn = table["v(outp)"], table["v(outn)"]
     return {
         "output common mode": (outp + outn) / 2,
         "differential output": outp - outn,
-        "summing-node common mode": (table[f"v({summing}sum_p)"] + table[f"v({summing}sum_n)"]) / 2,
+        "summing-node common mode": (table["v(xdut.sum_p)"] + table["v(xdut.sum_n)"]) / 2,
     }
 
 
@@ -98,35 +97,62 @@ def settled_at(time, signals, reference, start, quiet_end):
     return settled
 
 
-def main(arguments):
-    path = measure.run_file(arguments[0] if arguments else "powerdown.txt")
-    columns = ["time", "v(enable)", "v(pd)", "v(fast)", "v(outp)", "v(outn)", "v(xdut.sum_p)", "v(xdut.sum_n)",
-               "i(vmeter)", "i(vreference)", "v(step_outp)", "v(step_outn)", "v(xstep.sum_p)", "v(xstep.sum_n)"]
-    table = measure.read_table(path, columns)
+def sequence(table):
+    """The times of the power-down sequence: power-up hold, enable low, pd high, enable high, pd low, wake-up hold."""
     time = table["time"]
     threshold = float(os.environ.get("SIGNOFF_VDD") or table["v(enable)"].max()) / 2
-    vin = measure.difference(table, "inp", "inn")
-    vout = measure.difference(table, "outp", "outn")
 
     def edges(name, rising):
         return measure.crossings(time, table[name], threshold, rising=rising)
 
-    # the sequence: power-up hold, enable low, pd high, enable high, pd low, wake-up hold
-    enable_fall = single(edges("v(enable)", False), "fall of enable")
-    enable_rise = single(edges("v(enable)", True), "rise of enable")
-    if enable_rise < enable_fall:
+    found = {"enable_fall": single(edges("v(enable)", False), "fall of enable"),
+             "enable_rise": single(edges("v(enable)", True), "rise of enable")}
+    if found["enable_rise"] < found["enable_fall"]:
         raise ValueError("enable rises before it falls")
-    pd_rise = single([t for t in edges("v(pd)", True) if enable_fall < t < enable_rise], "rise of pd while enable is low")
-    pd_fall = single([t for t in edges("v(pd)", False) if t > enable_rise], "fall of pd after enable rises")
+    found["pd_rise"] = single([t for t in edges("v(pd)", True) if found["enable_fall"] < t < found["enable_rise"]],
+                              "rise of pd while enable is low")
+    found["pd_fall"] = single([t for t in edges("v(pd)", False) if t > found["enable_rise"]],
+                              "fall of pd after enable rises")
     fast_falls = edges("v(fast)", False)
-    power_up_end = single([t for t in fast_falls if t < enable_fall], "end of the power-up hold")
-    hold_end = single([t for t in fast_falls if t > pd_fall], "end of the wake-up hold")
-    if measure.value_at(time, table["v(pd)"], power_up_end) > threshold:
+    found["power_up_end"] = single([t for t in fast_falls if t < found["enable_fall"]], "end of the power-up hold")
+    found["hold_end"] = single([t for t in fast_falls if t > found["pd_fall"]], "end of the wake-up hold")
+    if measure.value_at(time, table["v(pd)"], found["power_up_end"]) > threshold:
         raise ValueError("pd is high when the power-up hold ends")
-    reference = (power_up_end + REFERENCE_WINDOW[0], power_up_end + REFERENCE_WINDOW[1])
+    found["reference"] = (found["power_up_end"] + REFERENCE_WINDOW[0], found["power_up_end"] + REFERENCE_WINDOW[1])
+    return found
+
+
+def step_figures(path):
+    """The pd_step bench: a quiet input whose common mode steps as enable rises, settling judged to the end."""
+    table = measure.read_table(path, ["time", "v(enable)", "v(pd)", "v(fast)", "v(outp)", "v(outn)",
+                                      "v(xdut.sum_p)", "v(xdut.sum_n)"])
+    events = sequence(table)
+    settled = settled_at(table["time"], channel_signals(table), events["reference"], events["pd_fall"],
+                         float(table["time"][-1]))
+    print(f"step_settle_us = {(settled - events['pd_fall']) * 1e6:.3f}")
+    print(f"hold_us = {(events['hold_end'] - events['pd_fall']) * 1e6:.3f}")
+
+
+def main(arguments):
+    # --step reads the pd_step bench
+    if "--step" in arguments:
+        arguments.remove("--step")
+        step_figures(measure.run_file(arguments[0] if arguments else "pd_step.txt"))
+        return
+    path = measure.run_file(arguments[0] if arguments else "powerdown.txt")
+    columns = ["time", "v(enable)", "v(pd)", "v(fast)", "v(outp)", "v(outn)", "v(xdut.sum_p)", "v(xdut.sum_n)",
+               "i(vmeter)", "i(vreference)"]
+    table = measure.read_table(path, columns)
+    time = table["time"]
+    vin = measure.difference(table, "inp", "inn")
+    vout = measure.difference(table, "outp", "outn")
+    events = sequence(table)
+    enable_fall, enable_rise, pd_fall, hold_end = (events[name] for name in ("enable_fall", "enable_rise", "pd_fall",
+                                                                               "hold_end"))
+    reference = events["reference"]
 
     # supply current in power-down
-    start = pd_rise + CURRENT_DELAY
+    start = events["pd_rise"] + CURRENT_DELAY
     stop = start + CURRENT_SPAN
     if stop > enable_rise:
         raise ValueError(f"enable rises at {enable_rise:.6g} s, inside the current window")
@@ -143,9 +169,6 @@ def main(arguments):
     settled = settled_at(time, channel_signals(table), reference, pd_fall, burst - GUARD)
     wakeup = max(settled, hold_end) - enable_rise
 
-    # the step lane, quiet to the end
-    step_settled = settled_at(time, channel_signals(table, "step_"), reference, pd_fall, float(time[-1]))
-
     # 1 mhz gain, steady and after the wake-up, each over a window that the tone fills
     steady_start = tone_start(time, vin, reference[1]) + STEADY_DELAY
     if steady_start + CYCLES / FREQUENCY > enable_fall:
@@ -153,9 +176,7 @@ def main(arguments):
     windows = [steady_start, hold_end + WAKE_DELAY]
     if windows[1] < burst + TONE_LEAD or windows[1] + CYCLES / FREQUENCY > time[-1]:
         raise ValueError("the wake-up tone does not fill the wake-up fit window")
-    levels = []
-    for begin in windows:
-        levels.append(np.sqrt(measure.average(time, vin ** 2, begin, begin + CYCLES / FREQUENCY)))
+    levels = [np.sqrt(measure.average(time, vin ** 2, begin, begin + CYCLES / FREQUENCY)) for begin in windows]
     if abs(levels[1] / levels[0] - 1) > FILLED:
         raise ValueError(f"the wake-up fit window's input is {levels[1] / levels[0]:.3g} of the steady burst's")
     gains = [measure.tone_gain(time, vin, vout, FREQUENCY, begin, CYCLES) for begin in windows]
@@ -167,7 +188,6 @@ def main(arguments):
     print(f"pd_current_ua = {current * 1e6:.4f}")
     print(f"vcm_sink_ua = {sunk * 1e6:.4f}")
     print(f"settle_us = {(settled - pd_fall) * 1e6:.3f}")
-    print(f"step_settle_us = {(step_settled - pd_fall) * 1e6:.3f}")
     print(f"hold_us = {(hold_end - pd_fall) * 1e6:.3f}")
     print(f"wakeup_us = {wakeup * 1e6:.3f}")
     print(f"steady_gain_db = {steady_db:.4f}")

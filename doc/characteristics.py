@@ -25,7 +25,7 @@ CONFIG = "signoff/ladrix.toml"
 
 # the run that holds each bench's rows, and what its figures come from
 BENCH_RUNS = {
-    "offset": "mismatch", "settle": "mismatch", "model": "model", "powerdown": "powerdown",
+    "offset": "mismatch", "settle": "mismatch", "model": "model", "powerdown": "powerdown", "pd_step": "powerdown",
     "logic": "logic", "flow": "logic",
 }
 SOURCES = {
@@ -203,7 +203,7 @@ def table_rows():
         Row("Settling after pd falls (us)", "code 3, inside the wake-up hold", ("pd_settle",), 2,
             powerdown("settle_us")),
         Row("Settling after pd falls, input step (us)", "code 3, +0.15 V input common mode as enable rises",
-            ("pd_step_settle",), 2, powerdown("step_settle_us")),
+            ("pd_step_settle",), 2, [("extracted", Figure("powerdown", "pd_step", "step_settle_us", 1))]),
         Row("Wake-up time (us)", "code 3, from enable rising", ("wakeup",), 2, powerdown("wakeup_us")),
         Row("Gain after wake-up (dB)", "code 3, 1 MHz, 2 us after the hold, against the steady gain", ("wakeup_gain",),
             4, powerdown("wakeup_gain_db")),
@@ -411,7 +411,7 @@ CORNER_FIGURES = [
     ("Current sunk by vcm in power-down (uA)", Figure("powerdown", "powerdown", "vcm_sink_ua", 1), 4),
     ("Wake-up hold, pd falling to fast falling (us)", Figure("powerdown", "powerdown", "hold_us", 1), 3),
     ("Settling after pd falls (us)", Figure("powerdown", "powerdown", "settle_us", 1), 3),
-    ("Settling after pd falls, +0.15 V input step (us)", Figure("powerdown", "powerdown", "step_settle_us", 1), 3),
+    ("Settling after pd falls, +0.15 V input step (us)", Figure("powerdown", "pd_step", "step_settle_us", 1), 3),
     ("Wake-up from enable rising (us)", Figure("powerdown", "powerdown", "wakeup_us", 1), 3),
 ]
 

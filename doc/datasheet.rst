@@ -235,13 +235,13 @@ The source column says what was simulated. Extracted means that vga_ota, vga_cmf
 The table is written by doc/characteristics.py from the runs of ``make datasheet`` on commit e97ba06, at the four corners, and is not edited by hand:
 
 - extracted: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability function startup startup_enable recovery cm_step --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet``
-- power-down: ``signoff sim signoff/ladrix.toml powerdown --out build/datasheet_powerdown``, extracted, at the corners of its rows (the four corners)
+- power-down: ``signoff sim signoff/ladrix.toml powerdown pd_step --out build/datasheet_powerdown``, extracted, at the corners of their rows (the four corners)
 - controller: ``signoff sim signoff/ladrix.toml logic flow --out build/datasheet_logic``, for the README's results table
 - schematic: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability --schematic --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_schematic``
 - model: ``signoff sim signoff/ladrix.toml model --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_model``
 - mismatch, for the offset and settle rows: ``signoff sim signoff/ladrix.toml offset settle --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet_mismatch`` (``make mismatch``), extracted, over the fixed-seed samples of their rows
 
-The offset row gives the worst code's mean and 3 sigma over the samples, the larger of the mean less and plus 3 sigma in magnitude, and the settle row the largest error of any sample after either change. Both leave the minimum out. Where a row has one value for each code, mode or step, the typical column gives their range at tt. The power-down rows come from the powerdown bench, which runs code 3 through the controller with enable low for 13 us, the clock stopped from 0.1 us before enable falls until 0.1 us before it rises, and a chip reference, a kit PMOS mirror from vdd, left on. Its power-down current is the mean current from vdd plus any mean current that the vcm source delivers into the channel, over 2 us from 10 us after pd rises. The current that vcm sinks has already come from vdd, and is given apart. The settling rows count from pd falling until the outputs and summing nodes stay in the start-up bands around their values before power-down, once with a quiet input and once in a second lane whose input common mode rises 0.15 V as enable rises. The wake-up tone starts 1.5 us after the hold ends. The start-up row is given for reset released 1 us after vdd reaches 90 % with enable high, and with enable raised 2 us after reset. The model's rows compare it with the extracted channel at the same corner, in the model bench's own run of the transistors.
+The offset row gives the worst code's mean and 3 sigma over the samples, the larger of the mean less and plus 3 sigma in magnitude, and the settle row the largest error of any sample after either change. Both leave the minimum out. Where a row has one value for each code, mode or step, the typical column gives their range at tt. The power-down rows come from the powerdown bench, which runs code 3 through the controller with enable low for 13 us, the clock stopped from 0.1 us before enable falls until 0.1 us before it rises, and a chip reference, a kit PMOS mirror from vdd, left on. Its power-down current is the mean current from vdd plus any mean current that the vcm source delivers into the channel, over 2 us from 10 us after pd rises. The current that vcm sinks has already come from vdd, and is given apart. The settling rows count from pd falling until the outputs and summing nodes stay in the start-up bands around their values before power-down, once with a quiet input and once in the pd_step bench, which runs the same sequence with the input common mode rising 0.15 V as enable rises. The wake-up tone starts 1.5 us after the hold ends. The start-up row is given for reset released 1 us after vdd reaches 90 % with enable high, and with enable raised 2 us after reset. The model's rows compare it with the extracted channel at the same corner, in the model bench's own run of the transistors.
 
 .. include:: characteristics.rst
 

@@ -469,6 +469,6 @@ The 255-cycle hold after reset and wake-up was sized by hand, and the wake-up fi
      - 1.28
      - 2.04 (slow_cold_bcs)
 
-Twice the slowest settling without a step is 3.08 us (power-up at slow_cold), and the step takes 3.08 us at slow_cold, so the hold must be at least 124 cycles. 160 cycles leaves 0.92 us of margin on the step and a wake-up of 4.04 us from enable's rise, a quarter of the 16 us that 802.11a allows between packets. The powerdown bench's rows hold the quiet settling to half the hold and the step lane's to the hold, at every corner.
+Twice the slowest settling without a step is 3.08 us (power-up at slow_cold), and the step takes 3.08 us at slow_cold, so the hold must be at least 124 cycles. 160 cycles leaves 0.92 us of margin on the step and a wake-up of 4.04 us from enable's rise, a quarter of the 16 us that 802.11a allows between packets. The powerdown bench's rows hold the quiet settling to half the hold and the step lane's to the hold, at every corner. The step lane was later moved into a bench of its own, pd_step, with the same sequence and a single channel, because the two-lane run was CI's longest at about 600 s of CPU a corner and started last. The runs below were made with the lane in the powerdown bench.
 
 Larger steps at slow_cold were run in the same lane (`signoff sim signoff/ladrix.toml powerdown --corner slow_cold --at step=0.3,0.6`, same commit and controller). A +0.3 V step lifts the summing nodes' common mode to 0.83 V, where the input pair loses its headroom. The hold brings them back to 0.56 V, but the output common mode is still at 0.51 V when the hold ends, and only Rf moves it after that: 0.512 V and 0.561 V on the summing nodes 14.6 us after the hold, outside the bands, so the post script refused the run. A +0.6 V step, a mixer turned on together with the channel, lifts the summing nodes to 0.88 V and leaves the outputs latched at a common mode of 0.60 V, with the summing nodes rising again to 0.69 V after the hold, until the next power-down or reset. The mixer's common mode must therefore reach its receive level before enable rises, as the datasheet says.

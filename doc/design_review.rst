@@ -311,7 +311,7 @@ The first part of the fourth release was read as a design review (the power-down
      - Twice the slowest settling was taken from steady power-downs only, and an input common-mode step at enable's rise was not run: +0.15 V takes 3.2 us at slow_cold, +0.3 V 6.1 us, and +0.6 V latches the outputs.
      - serious
      - One hold of 160 cycles (4.0 us), sized by the rule: at least twice the slowest settling without a step over the corners, the crossings and the power-up sequence (1.54 us), and long enough for a +0.15 V step at enable's rise at every corner (3.08 us at slow_cold). The mixer's common mode must reach its receive level before enable rises.
-     - row pd_step_settle (the step lane, within the hold); design notes for the sizing runs and the +0.3 and +0.6 V steps
+     - row pd_step_settle (the pd_step bench, within the hold); design notes for the sizing runs and the +0.3 and +0.6 V steps
    * - 52
      - With separate power-up and wake-up holds the hold after reset depends on whether rst_n or enable was released last.
      - serious
