@@ -188,7 +188,7 @@ The controller is taken through the kit's OpenROAD flow by benches/flow.sh with 
      - none
      - 0 in 10,435 samples
 
-The testbench (tb/vga_channel_tb.sv) drives the controller and the model together. It steps every ordered pair of codes at settle_cycles of 0, 1, 40 and 255, changes the code just before and after a clock edge, during a hold and during reset, and checks the enables, fast and pd against a reference on every cycle, the hold length of each change, and the model's output when fast falls. Its power-down sequences lower enable from a steady code and during a hold, lower it while the clock is stopped and raise it before the clock restarts, pulse it low for less than a clock period, change the code while the channel is powered down, toggle enable on successive edges and close to a clock edge, and release reset and enable in either order and together. Each wake-up is checked for the full 160-cycle hold whatever settle_cycles holds, and the model runs with a non-zero OFFSET and CM_ERROR, with both outputs checked to be exactly vcm while pd is high. The reset test (tb/vga_reset_tb.sv) asserts reset at power-up with every input unknown, enable included, during a hold, at and near clock edges, during power-down, together with enable low, and at fixed-seed random times, and counts unknown outputs, pd among them, on both clock edges. A test of the project runs it once more with enable never driven and expects unknown outputs. These figures come from ``signoff sim signoff/ladrix.toml logic flow --out build/datasheet_logic``, the controller run of ``make datasheet`` on commit e97ba06. The cell count and the die are read from the routed database that this run leaves in build/flow.
+The testbench (tb/vga_channel_tb.sv) drives the controller and the model together. It steps every ordered pair of codes at settle_cycles of 0, 1, 40 and 255, changes the code just before and after a clock edge, during a hold and during reset, and checks the enables, fast and pd against a reference on every cycle, the hold length of each change, and the model's output when fast falls. Its power-down sequences lower enable from a steady code and during a hold, lower it while the clock is stopped and raise it before the clock restarts, pulse it low for less than a clock period, change the code while the channel is powered down, toggle enable on successive edges and close to a clock edge, and release reset and enable in either order and together. Each wake-up is checked for the full 160-cycle hold whatever settle_cycles holds, and the model runs with a non-zero OFFSET and CM_ERROR, with both outputs checked to be exactly vcm while pd is high. The reset test (tb/vga_reset_tb.sv) asserts reset at power-up with every input unknown, enable included, during a hold, at and near clock edges, during power-down, together with enable low, and at fixed-seed random times, and counts unknown outputs, pd among them, on both clock edges. A test of the project runs it once more with enable never driven and expects unknown outputs. These figures come from ``signoff sim signoff/ladrix.toml logic flow --out build/datasheet_logic``, the controller run of ``make datasheet`` on commit d91d5b3. The cell count and the die are read from the routed database that this run leaves in build/flow.
 
 Operating conditions
 --------------------
@@ -232,7 +232,7 @@ Electrical characteristics
 
 The source column says what was simulated. Extracted means that vga_ota, vga_cmfb and both vga_array instances come from their drawn layouts (Magic's capacitance extraction, parallel fingers merged) and the switches, feedback and bias from their netlists with the kit's junction areas and estimated wire loads. Schematic means every block from its netlist. Model means rtl/vga_channel_model.sv with the parameters of the model bench's block runs at the same corner.
 
-The table is written by doc/characteristics.py from the runs of ``make datasheet`` on commit e97ba06, at the four corners, and is not edited by hand:
+The table is written by doc/characteristics.py from the runs of ``make datasheet`` on commit d91d5b3, at the four corners, and is not edited by hand:
 
 - extracted: ``signoff sim signoff/ladrix.toml ac noise hd3 supply stability function startup startup_enable recovery cm_step --corner tt,slow_cold,slow_hot,fast_hot --out build/datasheet``
 - power-down: ``signoff sim signoff/ladrix.toml powerdown pd_step --out build/datasheet_powerdown``, extracted, at the corners of their rows (the four corners)
@@ -269,7 +269,7 @@ Code changes with the controller in the loop (function bench at tt, extracted): 
 
 .. image:: plots/code_change.png
 
-These three curves are drawn by doc/plots/datasheet.py from the extracted run of ``make datasheet`` on commit e97ba06. The overload curve in the application notes is drawn by the same script from the ``make overload`` run on the current design.
+These three curves are drawn by doc/plots/datasheet.py from the extracted run of ``make datasheet`` on commit d91d5b3. The overload curve in the application notes is drawn by the same script from the ``make overload`` run on the current design.
 
 Real-number model
 -----------------
@@ -319,7 +319,7 @@ Drawn blocks
      - 125.2 x 112.2 um
      - 14,047 um2
 
-The outlines are those of the GDS that ``make layout`` builds on commit e97ba06. Each block is drawn by a klayout.db script under layout/, and its own configuration (``signoff run signoff/vga_ota.toml`` and its two siblings) checks it in the kit's DRC and LVS decks. vga_ota and vga_cmfb, with their power-down devices mirrored about the block's axis, were clean in ``signoff run`` of their configurations at commit 7d7271a, and vga_array, whose layout has not changed since, in the CI run on commit 1c84898. The pictures are rendered from the built GDS by doc/plots/layouts.py.
+The outlines are those of the GDS that ``make layout`` builds on commit d91d5b3. Each block is drawn by a klayout.db script under layout/, and its own configuration (``signoff run signoff/vga_ota.toml`` and its two siblings) checks it in the kit's DRC and LVS decks. vga_ota and vga_cmfb, with their power-down devices mirrored about the block's axis, were clean in ``signoff run`` of their configurations at commit 7d7271a, and vga_array, whose layout has not changed since, in the CI run on commit 1c84898. The pictures are rendered from the built GDS by doc/plots/layouts.py.
 
 .. image:: plots/vga_ota.png
 
@@ -365,7 +365,7 @@ At code 3 an input tone of four times full scale (0.4 Vpp differential at 1 MHz,
      - 14.7
      - 6.1
 
-From ``make overload`` (``signoff sim benches/records.toml overload --corner fast_hot --schematic``), schematic, fast_hot, on commit e97ba06 with the Rf tap capacitor, the power-down devices and the widened ibias gate. At commit f9c8e85, before both, the same run gave 22.7, 19.6 and 6.6 mV. A code change or a reset after an overload closes the fast-settle branch, whose time constant with Cf is about 0.1 us (RFAST times CF in the model's parameters), in place of the 6 us of Rf times Cf at fast_hot. This was not simulated.
+From ``make overload`` (``signoff sim benches/records.toml overload --corner fast_hot --schematic``), schematic, fast_hot, on commit d91d5b3 with the Rf tap capacitor, the power-down devices and the widened ibias gate. At commit f9c8e85, before both, the same run gave 22.7, 19.6 and 6.6 mV. A code change or a reset after an overload closes the fast-settle branch, whose time constant with Cf is about 0.1 us (RFAST times CF in the model's parameters), in place of the 6 us of Rf times Cf at fast_hot. This was not simulated.
 
 .. image:: plots/overload.png
 
@@ -388,5 +388,5 @@ These runs are too long for CI and are make targets. Their results are recorded 
      - six crossings of process, supply, temperature and passives on the extracted blocks, without mismatch (benches/crossed.toml), at commit dabeb5b
      - every row run was met. Worst bandwidth 18.2 MHz, noise 33.8 uVrms, common-mode phase margin 59.4 deg, HD3 -71.8 dBc. Offset, settle and function were not run there. The results are in the design notes.
    * - ``make overload``
-     - ``signoff sim benches/records.toml overload --corner fast_hot --schematic``, at commit e97ba06
+     - ``signoff sim benches/records.toml overload --corner fast_hot --schematic``, at commit d91d5b3
      - 18.4 mV 2 us and 14.7 mV 5 us after a 4x overload at code 3 (see above). No limit applies.
