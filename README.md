@@ -71,7 +71,9 @@ Every row of the specification and of the project, judged on the runs of `make d
 
 <!-- end of results -->
 
-The drawn blocks are also judged alone, each by its own configuration, which runs the kit's DRC and LVS on it and one row of the channel with only that block drawn. vga_ota and vga_cmfb, as mirrored in this release, were clean in DRC and LVS with a worst bandwidth of 16.55 MHz (slow_hot) and a worst common-mode phase margin of 63.8 deg (fast_hot) (`signoff run signoff/vga_ota.toml` and `signoff run signoff/vga_cmfb.toml` at commit 7d7271a). vga_array's layout has not changed since the CI run on commit 1c84898, where it was clean with a worst gain step of 5.962 dB.
+The drawn blocks are also judged alone, each by its own configuration, which runs the kit's DRC and LVS on it and one row of the channel with only that block drawn. In the CI run below all three were clean, with a worst bandwidth of 16.55 MHz (vga_ota, slow_hot, limit 10), a worst common-mode phase margin of 63.8 deg (vga_cmfb, fast_hot, limit 45) and a worst gain step of 5.967 dB (vga_array, fast_hot, limits 5.77 to 6.27).
+
+`.ci/run` on a fresh clone of commit 8e57f30, with an empty HOME, exited 0 in 1,612 s (26.9 minutes) on 8 cores: 1.1 minutes for the project's tests (273 passed), about 1 minute for the controller's own testbench and the three drawn blocks' configurations, 21.6 minutes for the channel's rows and 2.8 minutes for its four planted faults, all caught (segment_on_wrong_enable by gain_step, hold_never_asserted and hold_cut_short by logic_bench, fast_gate_on_pd by model_highpass_fast), with the array's layout fault refused by LVS. Every configuration ended SIGNOFF PASS.
 
 Only SIGNOFF PASS is signed off. signoff/pending lists what is not built yet: the narrow-channel mode and the I/Q pair of the fourth release, and the drawn vga_switch, vga_feedback and vga_bias and the whole-channel macro of the fifth.
 
