@@ -2,7 +2,7 @@
 
 Ladrix is one channel of a baseband variable-gain amplifier for a direct-conversion IEEE 802.11a receiver, built on the sg13_lv devices of IHP SG13G2. One channel follows each quadrature mixer. It gives 0, 6, 12 or 18 dB from a two-bit code, removes the mixer's DC offset, and drives a 1 pF ADC sampling capacitor on each output, from 1.08 to 1.32 V over -40 to 125 C.
 
-The channel is a capacitive-feedback amplifier around a fully differential two-stage Miller OTA with a PMOS input pair. On each side a cap_cmim array of 1, 1, 2 and 4 units couples the input to the summing node, and one unit closes the loop, so the gain is a capacitor ratio and the same array blocks the mixer's DC. An rhigh resistor of 22 Mohm across each feedback capacitor sets the high-pass corner (13.5 kHz at tt in the results below) and holds the OTA at unity gain at DC, so the OTA's offset leaves the chip unamplified. A 0.14 pF capacitor from a quarter of the way along each Rf to the output cancels the lag of Rf's body capacitance, which would otherwise make the response peak about 1.4 dB above the in-band gain just above the corner. An rppd branch of 200 kohm can be switched across the feedback to raise the corner about 100 times while the channel settles. A small controller decodes the code into segment enables and holds the fast-settle branch for a programmed number of 40 MHz cycles after every code change, and for 160 cycles (4.0 us) after reset.
+The channel is a capacitive-feedback amplifier around a fully differential two-stage Miller OTA with a PMOS input pair. On each side a cap_cmim array of 1, 1, 2 and 4 units couples the input to the summing node, and one unit closes the loop, so the gain is a capacitor ratio and the same array blocks the mixer's DC. An rhigh resistor of 22 Mohm across each feedback capacitor sets the high-pass corner (13.5 to 13.6 kHz at tt over the codes, in the datasheet's characteristics) and holds the OTA at unity gain at DC, so the OTA's offset leaves the chip unamplified. A 0.14 pF capacitor from a quarter of the way along each Rf to the output cancels the lag of Rf's body capacitance, which would otherwise make the response peak about 1.4 dB above the in-band gain just above the corner. An rppd branch of 200 kohm can be switched across the feedback to raise the corner about 100 times while the channel settles. A small controller decodes the code into segment enables and holds the fast-settle branch for a programmed number of 40 MHz cycles after every code change, and for 160 cycles (4.0 us) after reset.
 
 The channel can be powered down between packets. enable's fall raises the controller's pd output at once, without a clock, and pd turns off every current in the channel, holds both outputs on vcm and opens the ibias path, so a chip reference that stays on is not sunk. enable's rise passes a two-flop synchroniser, and pd falls on the second clock edge. The fast-settle branch is then held for the same 160 cycles as after reset, so wake-up, start-up and recovery are one sequence, and the channel is awake about 4 us after enable rises. The clock may stop while enable is low, and must run for the hold to end.
 
